@@ -16,7 +16,9 @@ vph phs 0 pulse(0 {vdd} 20n 1n 1n {tph - 1n} {2*tph})
 rph phs pha 50
 xbuf ph pha vdd 0 sg13g2_buf_2
 
-xdut ph ck1 ck1e ck2 ck2e vdd 0 clkgen
+vrest rest0 0 0
+rrest rest0 rest 50
+xdut ph ck1 ck1e ck2 ck2e rest vdd 0 clkgen
 
 * one half's gates on a clock line: MDAC inverter 30 fF, comparator clock and clear 10 fF each
 .subckt halfload ck vdd vss

@@ -2,20 +2,20 @@
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 fast=1
 .param tc={fast > 0.5 ? 125n : 500n}
 .param lsb={(vrefp-vrefn)/256}
-* reset is released between clock edges; two edges resynchronise it, and the third starts phase 1
-.param trst={2.25*tc}
-.param tfirst={4.5*tc}
-* two conversions settle the bootstrap capacitors and the dynamic nodes before the staircase, and
-* tools/staircase.py skips their codes
-.param warm=2
-.param tstair={tfirst+8*warm*tc}
-.param tstop={tstair+259*tc}
+* A reset of 10 us (80 clocks fast, 20 slow) settles the bias and holds both op-amps at rest, as at
+* power-up in use; it is released between clock edges, two edges resynchronise it and the third
+* starts phase 1 of the first conversion, which is judged with the rest.
+.param nrst={fast > 0.5 ? 80 : 20}
+.param trst={(nrst+0.25)*tc}
+.param tfirst={(nrst+2.5)*tc}
+.param tstop={tfirst+259*tc}
+.param tstep={tc/25}
 .include ../spice/adc.spice
 .include ../spice/sequencer.spice
 .include ../build/benches/staircase.spice
 
-xadc vin vcm vrefp vrefn ph selin fastpin dpa dna dpb dnb vdd 0 adc
-xseq clk rst_n dpa dna dpb dnb ph selin code7 code6 code5 code4 code3 code2 code1 code0 valid sample vdd 0 sequencer
+xadc vin vcm vrefp vrefn ph selin rest fastpin dpa dna dpb dnb vdd 0 adc
+xseq clk rst_n dpa dna dpb dnb ph selin rest code7 code6 code5 code4 code3 code2 code1 code0 valid sample vdd 0 sequencer
 
 * CLOCK AND RESET: rising clock edges at tc/2 + n tc
 vclk clk0 0 pulse(0 {vdd} {0.5*tc-0.5n} 1n 1n {0.5*tc-1n} {tc})
@@ -42,7 +42,8 @@ rcm vcm0 vcm 50
 * breakpoints of the co-simulation's events closer than 1 ps are merged; closer ones stopped a run
 * at ss_cold with a 2.5e-21 s step
 .option minbreak=1e-12
-.csparam tstair={tstair}
+.csparam tfirst={tfirst}
+.csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam vdd_v={vdd}
 .csparam vrefp_v={vrefp}
@@ -56,14 +57,14 @@ rcm vcm0 vcm 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n $&tstop
+tran $&tstep $&tstop
 wrdata codes.txt vdd valid code7 code6 code5 code4 code3 code2 code1 code0
 
 * POWER drawn from VDD (with the interface buffers), both references and VCM
-meas tran i_vdd avg i(vdd) from=$&tstair to=$&tstop
-meas tran i_refp avg i(vrp) from=$&tstair to=$&tstop
-meas tran i_refn avg i(vrn) from=$&tstair to=$&tstop
-meas tran i_vcm avg i(vcm) from=$&tstair to=$&tstop
+meas tran i_vdd avg i(vdd) from=$&tfirst to=$&tstop
+meas tran i_refp avg i(vrp) from=$&tfirst to=$&tstop
+meas tran i_refn avg i(vrn) from=$&tfirst to=$&tstop
+meas tran i_vcm avg i(vcm) from=$&tfirst to=$&tstop
 let p_uw = -(vdd_v*i_vdd + vrefp_v*i_refp + vrefn_v*i_refn + vcm_v*i_vcm)*1e6
 print p_uw
 .endc

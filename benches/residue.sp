@@ -5,7 +5,7 @@
 .include ../spice/adc.spice
 .include ../build/benches/residue.spice
 
-xadc vin vcm vrefp vrefn ph selin fastpin dpa dna dpb dnb vdd 0 adc
+xadc vin vcm vrefp vrefn ph selin rest fastpin dpa dna dpb dnb vdd 0 adc
 
 * PHASES: each PH period is one A sample and one A amplification, with SELIN held high
 vph ph0 0 pulse(0 {vdd} {tfirst} 1n 1n {tc-1n} {2*tc})
@@ -14,6 +14,10 @@ xbph ph phin vdd 0 sg13g2_buf_2
 vsel sel0 0 {vdd}
 rsel sel0 selin_in 50
 xbsel selin selin_in vdd 0 sg13g2_buf_2
+* both op-amps rest in unity gain until a clock before the first phase 1, as after a reset
+vrest rest0 0 pwl(0 {vdd} {tfirst-tc} {vdd} {tfirst-tc+1n} 0)
+rrest rest0 rest_in 50
+xbrest rest rest_in vdd 0 sg13g2_buf_2
 
 * DECISIONS GO TO THE SEQUENCER'S INPUT BUFFERS
 xbdpa dpa_q dpa vdd 0 sg13g2_buf_2
@@ -33,14 +37,18 @@ rrn vrn0 vrefn 50
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 50
 
-.csparam tstop={tfirst+72*tc+tc}
+* as in the convert bench, the operating point at the slow corners converges only with a 10 Gohm
+* shunt on every node: 0.1 nA moves a held 0.6 pF node by 21 uV in a 125 ns phase
+.option rshunt=1e10
+.csparam tstop={tfirst+20*tc+tc}
+.csparam tstep={tc/25}
 .save v(vdd) v(ph) v(selin) v(vin) v(xadc.voa) v(dpa) v(dna) v(vcm) v(vrefp) v(vrefn)
 
 * the analysis runs from the control section alone: with a .tran card too, batch mode runs it twice
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop
+tran $&tstep $&tstop
 let voa = v(xadc.voa)
 wrdata residue.txt vdd ph selin vin voa dpa dna vcm vrefp vrefn
 .endc

@@ -53,6 +53,13 @@ iinj 0 vs pulse(0 20u 350n 0.2n 0.2n 18n {period})
 
 xdut vin_ext vin_loop selin vs sum vf vrefp vrefn_dac ps pse pa_pin dp dn vdd vss mdac
 
+* A transmission gate of the mux switch's gate area (0.52 um2: NMOS and PMOS of 2 um, both on), on
+* the same level and test current, for comparison with the bootstrapped NMOS
+vtgn tgn 0 {vdd}
+xtgn tgb tgn lp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtgp tgb vss lp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+itg tgb 0 pulse(0 10u 226n 0.2n 0.2n 18n {period})
+
 * vs also feeds both comparators, and their thresholds come from the ladder
 vcm0 cm 0 {vcm}
 rcm cm vcm 50
@@ -66,7 +73,7 @@ xlo vthl vs pse ps qlo qblo vdd vss comparator
 
 * The analysis runs from the control section alone: with a .tran card too, batch mode runs it twice.
 .control
-save v(vs) v(xdut.csa) v(xdut.csb) v(xdut.cfb) v(vin_loop) v(vf) i(vam)
+save v(vs) v(xdut.csa) v(xdut.csb) v(xdut.cfb) v(vin_loop) v(vf) i(vam) v(lp) v(tgb)
 tran 0.5n 4125n
 let tsettle_ns = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10
@@ -92,7 +99,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   let ia = mean(time lt ta)*length(time)
   let ib = mean(time lt tb)*length(time)
   let ron_kohm = (drop[ib] - drop[ia])/10e-6/1e3
-  print ron_kohm
+  let dtg = v(lp) - v(tgb)
+  let ron_tg_kohm = (dtg[ib] - dtg[ia])/10e-6/1e3
+  print ron_kohm ron_tg_kohm
   let ta = t0 + 348e-9
   let tb = t0 + 367e-9
   let dsmp = v(vs) - v(xdut.cfb)

@@ -8,6 +8,7 @@ module sequencer (
   input  logic       dnb,    // half B's latch: D = -1
   output logic       ph,     // high in phases 1 3 5 7 (ck1), low in 2 4 6 8 (ck2)
   output logic       selin,  // A's mux on VIN: from mid phase 8 to mid phase 2
+  output logic       rest,   // both op-amps in unity gain: high in reset, falls a clock before phase 1
   output logic [7:0] code,   // result of the previous conversion
   output logic       valid,  // one clock, phase 2, on the rising edge that updates code
   // One clock from the falling edge in mid phase 2 (D1 captured, SELIN falls) to mid phase 3.
@@ -34,6 +35,10 @@ module sequencer (
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   assign rst_q_n = rst_sync[1];
+
+  // a half that waits in its amplify state has a summing node with no DC path, and its op-amp
+  // would rail; rest holds both summing switches closed until the clock before phase 1
+  assign rest = ~rst_q_n;
 
   // rising edge: phase count, PH, and the result of the conversion that ended with phase 8
   always_ff @(posedge clk or negedge rst_q_n)

@@ -1,7 +1,7 @@
 // Sequencer for ngspice's d_cosim: one input and one output vector, as vlnggen reorders ports.
 module sequencer_cosim (
   input  logic [5:0]  pins_in,   // {clk, rst_n, dpa, dna, dpb, dnb}
-  output logic [11:0] pins_out   // {ph, selin, valid, sample, code[7:0]}
+  output logic [12:0] pins_out   // {ph, selin, rest, valid, sample, code[7:0]}
 );
 
   sequencer u_seq (
@@ -11,8 +11,9 @@ module sequencer_cosim (
     .dna    (pins_in[2]),
     .dpb    (pins_in[1]),
     .dnb    (pins_in[0]),
-    .ph     (pins_out[11]),
-    .selin  (pins_out[10]),
+    .ph     (pins_out[12]),
+    .selin  (pins_out[11]),
+    .rest   (pins_out[10]),
     .valid  (pins_out[9]),
     .sample (pins_out[8]),
     .code   (pins_out[7:0])

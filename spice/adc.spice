@@ -1,10 +1,10 @@
 * souffle-cyclic top: two halves passing the residue back and forth
-* ports: vin vcm vrefp vrefn ph selin fast dpa dna dpb dnb vdd vss
+* ports: vin vcm vrefp vrefn ph selin rest fast dpa dna dpb dnb vdd vss
 
-.subckt adc vin vcm vrefp vrefn ph selin fast dpa dna dpb dnb vdd vss
+.subckt adc vin vcm vrefp vrefn ph selin rest fast dpa dna dpb dnb vdd vss
 
 * CLOCKS AND BIAS
-xclk ph ck1 ck1e ck2 ck2e vdd vss clkgen
+xclk ph ck1 ck1e ck2 ck2e rest vdd vss clkgen
 xbias fast iba ibb vdd vss biasgen
 xlad vrefp vrefn vcm vthh vthl vx vss ladder
 

@@ -16,7 +16,7 @@ module sequencer_tb;
 
   logic clk = 1'b0, rst_n;
   logic dpa = 1'b0, dna = 1'b0, dpb = 1'b0, dnb = 1'b0;
-  logic ph, selin, valid, sample;
+  logic ph, selin, rest, valid, sample;
   logic [7:0] code;
 
   sequencer dut (.*);
@@ -25,7 +25,7 @@ module sequencer_tb;
 
   int failures = 0;
   int checks = 0;
-  logic [11:0] unknown_mask = '0;
+  logic [12:0] unknown_mask = '0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -110,6 +110,7 @@ module sequencer_tb;
 
   // ---------------------------------------------------------------- timing checks against the ports
   real t_pos = -1.0, t_neg = -1.0;
+  real t_rest_fall = -1.0;
   int  done_since_reset = 0;                // conversions with phases 1 to 8 since reset
   int  n_valid = 0;
 
@@ -127,6 +128,19 @@ module sequencer_tb;
   always @(posedge ph) if (rst_n && tb_phase == 0 && $realtime == t_pos) begin
     tb_phase = 1;
     check(selin === 1'b1, "SELIN not high when the first phase 1 starts");
+    check(t_rest_fall == $realtime - TCLK, "REST did not fall one clock before the first phase 1");
+  end
+
+  // REST holds both op-amps in unity gain while the sequencer waits, and falls on a rising edge
+  always @(negedge rest) begin
+    t_rest_fall = $realtime;
+    check(rst_n === 1'b1 && $realtime == t_pos, "REST fell off a rising edge or in reset");
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (!rst_n) check(rest === 1'b1, "REST low in reset");
+    else if (tb_phase != 0) check(rest === 1'b0, $sformatf("REST high in phase %0d", tb_phase));
   end
 
   always @(posedge clk) if (rst_n) begin
@@ -183,10 +197,10 @@ module sequencer_tb;
 
   // no output unknown from the first reset on
   always @(clk) if ($realtime > 0) begin : unknowns
-    logic [11:0] outs;
+    logic [12:0] outs;
     #0.5;
-    outs = {ph, selin, valid, sample, code};
-    for (int i = 0; i < 12; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) unknown_mask[i] = 1'b1;
+    outs = {ph, selin, rest, valid, sample, code};
+    for (int i = 0; i < 13; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) unknown_mask[i] = 1'b1;
   end
 
   task automatic release_reset(input real after);
@@ -200,13 +214,13 @@ module sequencer_tb;
   endtask
 
   // Icarus 13 reads $isunknown of a concatenation as 1: test a variable
-  function automatic bit any_unknown(input logic [11:0] v);
+  function automatic bit any_unknown(input logic [12:0] v);
     return $isunknown(v);
   endfunction
 
-  function automatic int popcount12(input logic [11:0] m);
+  function automatic int popcount13(input logic [12:0] m);
     int n = 0;
-    for (int i = 0; i < 12; i++) n += int'(m[i]);
+    for (int i = 0; i < 13; i++) n += int'(m[i]);
     return n;
   endfunction
 
@@ -216,7 +230,7 @@ module sequencer_tb;
     #1;
     rst_n = 1'b0;
     #1;
-    check(!any_unknown({ph, selin, valid, sample, code}), "unknown output during reset");
+    check(!any_unknown({ph, selin, rest, valid, sample, code}), "unknown output during reset");
     release_reset(2.3 * TCLK - 2.0);
 
     // run half the conversions, then a reset in the middle of a conversion
@@ -235,7 +249,7 @@ module sequencer_tb;
     check(n_valid >= NRAMP + NRAND - 4, $sformatf("only %0d VALIDs", n_valid));
     check(unknown_mask == '0, $sformatf("unknown outputs: %b", unknown_mask));
     $display("conversions = %0d", n_valid);
-    $display("unknown_outputs = %0d", popcount12(unknown_mask));
+    $display("unknown_outputs = %0d", popcount13(unknown_mask));
     $display("failures = %0d", failures);
     $display("sequencer_tb: %0d passed, %0d failed", checks - failures, failures);
     if (failures != 0) $fatal(1, "sequencer_tb: %0d failures", failures);

@@ -68,7 +68,7 @@ class Residue(unittest.TestCase):
 
     def test_too_few_levels_fail(self):
         with self.assertRaises(residue.TableError):
-            residue.judge(residue.levels(cycles_table(LEVELS[:20])))
+            residue.judge(residue.levels(cycles_table(LEVELS[:7])))
 
     def test_missing_file_fails(self):
         self.assertEqual(residue.main(["residue", os.path.join(CASES, "no_such_file.txt")]), 1)

@@ -12,7 +12,7 @@ import sys
 
 COLUMNS = ["time", "vdd", "ph", "selin", "vin", "voa", "dpa", "dna", "vcm", "vrefp", "vrefn"]
 FULL_SCALE = 0.5
-LEAST_LEVELS = 33
+LEAST_LEVELS = 10
 
 
 class TableError(Exception):

@@ -18,8 +18,8 @@ class TableError(Exception):
     pass
 
 
-def read_table(path):
-    """Rows of floats under a header that names exactly COLUMNS."""
+def read_table(path, columns=COLUMNS):
+    """Rows of floats under a header that names exactly `columns`."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -28,35 +28,41 @@ def read_table(path):
     if not lines:
         raise TableError(f"{path} is empty")
     header = [name.lower() for name in lines[0]]
-    if header != COLUMNS:
-        raise TableError(f"{path}: header {' '.join(lines[0])} is not {' '.join(COLUMNS)}")
+    if header != columns:
+        raise TableError(f"{path}: header {' '.join(lines[0])} is not {' '.join(columns)}")
     rows = []
     for number, words in enumerate(lines[1:], 2):
         try:
             row = [float(word) for word in words]
         except ValueError:
             raise TableError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-        if len(row) != len(COLUMNS) or not all(map(math.isfinite, row)):
-            raise TableError(f"{path}, line {number}: {len(row)} values, expected {len(COLUMNS)} finite ones")
+        if len(row) != len(columns) or not all(map(math.isfinite, row)):
+            raise TableError(f"{path}, line {number}: {len(row)} values, expected {len(columns)} finite ones")
         rows.append(row)
     if len(rows) < 2:
         raise TableError(f"{path} holds no waveform")
     return rows
 
 
-def codes_at_valid(rows):
-    """The code read in the middle of each VALID pulse, logic levels taken at half of vdd."""
-    codes, start = [], None
+def valid_codes(rows):
+    """(time, code) in the middle of each VALID pulse, logic levels taken at half of vdd; the code
+    bits are the eight columns after valid."""
+    found, start = [], None
     for index, row in enumerate(rows):
         high = row[2] > row[1] / 2
         if high and start is None:
             start = index
         elif not high and start is not None:
             middle = rows[(start + index - 1) // 2]
-            bits = [value > middle[1] / 2 for value in middle[3:]]
-            codes.append(sum(bit << (CODE_BITS - 1 - place) for place, bit in enumerate(bits)))
+            bits = [value > middle[1] / 2 for value in middle[3:3 + CODE_BITS]]
+            found.append((middle[0], sum(bit << (CODE_BITS - 1 - place) for place, bit in enumerate(bits))))
             start = None
-    return codes
+    return found
+
+
+def codes_at_valid(rows):
+    """The code read in the middle of each VALID pulse."""
+    return [code for _, code in valid_codes(rows)]
 
 
 def judge(codes, steps=STEPS):

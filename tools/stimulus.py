@@ -1,15 +1,23 @@
 #!/usr/bin/env python3
-"""Writes the input sources of the convert and residue benches as ngspice PWL cards.
+"""Writes the input sources of the convert, residue and ready benches as ngspice PWL cards.
 
-Times and levels stay expressions of the decks' parameters (tc, tfirst, vrefp, vrefn, vcm), so one
-card serves both ranges and every corner. Edges take 2 ns.
+Times and levels stay expressions of the decks' parameters (tc, tcf, tcs, tfirst, vdd, vrefp, vrefn,
+vcm), so one card serves both ranges and every corner. Input edges take 2 ns, clock edges 1 ns.
 """
 
 import sys
 
 EDGE = "2n"
 STEPS = 32
-RESIDUE_LEVELS = 36
+RESIDUE_LEVELS = 10
+# the ready benches alternate between these codes' centres, a near full-scale step each conversion
+READY_CODES = (8, 247)
+# range-switch run: reset in fast clocks, then conversions in each range in turn
+READY_RESET = 80
+READY_SEGMENTS = ("tcf", "tcs", "tcf")
+READY_CONVERSIONS = 3
+# power-up run: conversions from the release of reset at the end of the supply ramp
+POWER_CONVERSIONS = 8
 
 
 def pwl(name, points):
@@ -18,12 +26,11 @@ def pwl(name, points):
 
 
 def staircase():
-    """VIN_k = vrefn + (8k + 4.25) LSB, the centre of code 8k + 4. The first level is held through
-    `warm` conversions that are not judged; then each step moves when SAMPLE rises in the conversion
-    of the step before (the middle of its phase 2), one conversion a step."""
+    """VIN_k = vrefn + (8k + 4.25) LSB, the centre of code 8k + 4. Each step moves when SAMPLE rises
+    in the conversion of the step before (the middle of its phase 2), one conversion a step."""
     points = [("0", "{vrefn+4.25*lsb}")]
     for step in range(1, STEPS):
-        start = f"tfirst+(8*warm+{8 * (step - 1)})*tc+1.5*tc"
+        start = f"tfirst+{8 * (step - 1)}*tc+1.5*tc"
         points += [(f"{{{start}}}", f"{{vrefn+{8 * (step - 1) + 4.25}*lsb}}"),
                    (f"{{{start}+{EDGE}}}", f"{{vrefn+{8 * step + 4.25}*lsb}}")]
     return pwl("vstair", points)
@@ -42,8 +49,56 @@ def residue():
     return pwl("vlevels", points)
 
 
+def ready_level(conversion):
+    return f"{{vrefn+{READY_CODES[conversion % 2] + 0.25}*lsb}}"
+
+
+def ready():
+    """Clock, range pin and input of the range-switch run. Reset is released between clock edges and
+    phase 1 starts on the third edge after it; each segment's first phase 1 starts on the edge where
+    the clock period and FAST change. VIN moves at each conversion's mid phase 2."""
+    periods = ["tcf"] * (READY_RESET + 2)
+    for period in READY_SEGMENTS:
+        periods += [period] * (8 * READY_CONVERSIONS)
+    periods += ["tcf"] * 3
+    counts = {"tcf": 0.5, "tcs": 0.0}
+    edges = []
+    for period in periods:
+        edges.append((f"{counts['tcf']}*tcf+{counts['tcs']}*tcs", period))
+        counts[period] += 1
+    clock = [("0", "0")]
+    for time, period in edges:
+        clock += [(f"{{{time}-0.5n}}", "0"), (f"{{{time}+0.5n}}", "{vdd}"),
+                  (f"{{{time}+0.5*{period}-0.5n}}", "{vdd}"), (f"{{{time}+0.5*{period}+0.5n}}", "0")]
+    first = READY_RESET + 2
+    starts = [first + 8 * conversion for conversion in range(len(READY_SEGMENTS) * READY_CONVERSIONS)]
+    fast = [("0", "{vdd}")]
+    level = "{vdd}"
+    for segment, period in enumerate(READY_SEGMENTS[1:], 1):
+        time = edges[first + 8 * READY_CONVERSIONS * segment][0]
+        new = "{vdd}" if period == "tcf" else "0"
+        fast += [(f"{{{time}}}", level), (f"{{{time}+{EDGE}}}", new)]
+        level = new
+    vin = [("0", ready_level(0))]
+    for conversion, start in enumerate(starts):
+        time, period = edges[start + 1]
+        vin += [(f"{{{time}+0.5*{period}}}", ready_level(conversion)),
+                (f"{{{time}+0.5*{period}+{EDGE}}}", ready_level(conversion + 1))]
+    tstop = f".param tstop={{{edges[-1][0]}+tcf}}\n"
+    return tstop + pwl("vclock", clock) + pwl("vfast", fast) + pwl("vready", vin)
+
+
+def power():
+    """Input of the power-up run: the ready levels in turn, moving at each conversion's mid phase 2."""
+    points = [("0", ready_level(0))]
+    for conversion in range(POWER_CONVERSIONS):
+        edge = f"tfirst+{8 * conversion}*tc+1.5*tc"
+        points += [(f"{{{edge}}}", ready_level(conversion)), (f"{{{edge}+{EDGE}}}", ready_level(conversion + 1))]
+    return pwl("vpower", points)
+
+
 def main(argv):
-    cards = {"staircase": staircase, "residue": residue}
+    cards = {"staircase": staircase, "residue": residue, "ready": ready, "power": power}
     if len(argv) != 3 or argv[1] not in cards:
         print(f"usage: stimulus.py {{{'|'.join(cards)}}} OUTPUT", file=sys.stderr)
         return 2

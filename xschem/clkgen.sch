@@ -9,6 +9,7 @@ C {devices/opin.sym} -420 -1070 0 0 {name=p2 lab=ck1}
 C {devices/opin.sym} -420 -1040 0 0 {name=p3 lab=ck1e}
 C {devices/opin.sym} -420 -1010 0 0 {name=p4 lab=ck2}
 C {devices/opin.sym} -420 -980 0 0 {name=p5 lab=ck2e}
+C {devices/ipin.sym} -420 -890 0 0 {name=p8 lab=rest}
 C {devices/iopin.sym} -420 -950 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -420 -920 0 0 {name=p7 lab=vss}
 T {Two-phase non-overlapping clocks from PH. Each side is a NOR that waits for the other side's
@@ -335,7 +336,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3200 -670 0 1 {name=l149 lab=q1}
 C {devices/lab_pin.sym} 3160 -700 0 0 {name=l150 lab=e1}
-C {devices/lab_pin.sym} 3200 -730 0 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 3200 -730 0 1 {name=l151 lab=r1}
 C {devices/lab_pin.sym} 3200 -700 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -700 0 0 {name=MG1D
 l=0.13u
@@ -347,7 +348,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3370 -670 0 1 {name=l154 lab=q1}
 C {devices/lab_pin.sym} 3330 -700 0 0 {name=l155 lab=l1}
-C {devices/lab_pin.sym} 3370 -730 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 3370 -730 0 1 {name=l156 lab=r1}
 C {devices/lab_pin.sym} 3370 -700 0 1 {name=l157 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -570 0 0 {name=MG1A
 l=0.13u
@@ -671,7 +672,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3200 30 0 1 {name=l294 lab=q2}
 C {devices/lab_pin.sym} 3160 0 0 0 {name=l295 lab=e2}
-C {devices/lab_pin.sym} 3200 -30 0 1 {name=l296 lab=vdd}
+C {devices/lab_pin.sym} 3200 -30 0 1 {name=l296 lab=r2}
 C {devices/lab_pin.sym} 3200 0 0 1 {name=l297 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 0 0 0 {name=MG2D
 l=0.13u
@@ -683,7 +684,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3370 30 0 1 {name=l299 lab=q2}
 C {devices/lab_pin.sym} 3330 0 0 0 {name=l300 lab=l2}
-C {devices/lab_pin.sym} 3370 -30 0 1 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 3370 -30 0 1 {name=l301 lab=r2}
 C {devices/lab_pin.sym} 3370 0 0 1 {name=l302 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 130 0 0 {name=MG2A
 l=0.13u
@@ -739,3 +740,54 @@ C {devices/lab_pin.sym} 3600 200 0 1 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 3600 170 0 1 {name=l323 lab=vss}
 T {driver of ck2e:
 as ck2's} 3520 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -900 0 0 {name=MG1E
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 -870 0 1 {name=lmg1ed lab=r1}
+C {devices/lab_pin.sym} 3160 -900 0 0 {name=lmg1eg lab=rest}
+C {devices/lab_pin.sym} 3200 -930 0 1 {name=lmg1es lab=vdd}
+C {devices/lab_pin.sym} 3200 -900 0 1 {name=lmg1eb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -900 0 0 {name=MG1F
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -930 0 1 {name=lmg1fd lab=q1}
+C {devices/lab_pin.sym} 3380 -900 0 0 {name=lmg1fg lab=rest}
+C {devices/lab_pin.sym} 3420 -870 0 1 {name=lmg1fs lab=vss}
+C {devices/lab_pin.sym} 3420 -900 0 1 {name=lmg1fb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -200 0 0 {name=MG2E
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 -170 0 1 {name=lmg2ed lab=r2}
+C {devices/lab_pin.sym} 3160 -200 0 0 {name=lmg2eg lab=rest}
+C {devices/lab_pin.sym} 3200 -230 0 1 {name=lmg2es lab=vdd}
+C {devices/lab_pin.sym} 3200 -200 0 1 {name=lmg2eb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -200 0 0 {name=MG2F
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -230 0 1 {name=lmg2fd lab=q2}
+C {devices/lab_pin.sym} 3380 -200 0 0 {name=lmg2fg lab=rest}
+C {devices/lab_pin.sym} 3420 -170 0 1 {name=lmg2fs lab=vss}
+C {devices/lab_pin.sym} 3420 -200 0 1 {name=lmg2fb lab=vss}
+T {While rest is high both early clocks stay high, so each half's summing node sits on its
+op-amp output and neither op-amp rails. The 4 um series PMOS keeps the early fall of
+ck_e within 0.1 ns of its timing without rest.} 3120 -1000 0 0 0.2 0.2 {}

@@ -54,13 +54,26 @@ T {INPUT FILTERS} 2920 -1110 0 0 0.3 0.3 {}
 T {Equal RC on both inputs: each comparator's own kickback lands on two equal local caps
 (common mode), and the other comparator's, through vs, arrives filtered. Without them vs,
 which is light once the plates float, moved by 55 mV when the pair turned on.} 2920 -1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2960 -980 0 0 {name=Rf1 w=0.5e-6 l=39.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2960 -1010 2 0 {name=l25 lab=inp}
-C {devices/lab_pin.sym} 2960 -950 2 0 {name=l26 lab=ip}
-T {20 kohm} 3070 -992 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3760 -980 0 0 {name=Rf2 w=0.5e-6 l=39.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3760 -1010 2 0 {name=l27 lab=inn}
-C {devices/lab_pin.sym} 3760 -950 2 0 {name=l28 lab=in}
+C {sg13g2_pr/rppd.sym} 2960 -980 0 0 {name=Rf1a w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2960 -1010 2 0 {name=l181 lab=inp}
+C {devices/lab_pin.sym} 2960 -950 2 0 {name=l182 lab=rf1_1}
+C {sg13g2_pr/rppd.sym} 3080 -980 0 0 {name=Rf1b w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3080 -1010 2 0 {name=l183 lab=rf1_1}
+C {devices/lab_pin.sym} 3080 -950 2 0 {name=l184 lab=rf1_2}
+C {sg13g2_pr/rppd.sym} 3200 -980 0 0 {name=Rf1c w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3200 -1010 2 0 {name=l185 lab=rf1_2}
+C {devices/lab_pin.sym} 3200 -950 2 0 {name=l186 lab=ip}
+T {20 kohm: 0.5 x 39.09 um as three equal series segments of 13.03 um, folded
+beside the core to keep the cell short (l on the 5 nm grid)} 3330 -992 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3760 -980 0 0 {name=Rf2a w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3760 -1010 2 0 {name=l187 lab=inn}
+C {devices/lab_pin.sym} 3760 -950 2 0 {name=l188 lab=rf2_1}
+C {sg13g2_pr/rppd.sym} 3880 -980 0 0 {name=Rf2b w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3880 -1010 2 0 {name=l189 lab=rf2_1}
+C {devices/lab_pin.sym} 3880 -950 2 0 {name=l190 lab=rf2_2}
+C {sg13g2_pr/rppd.sym} 4000 -980 0 0 {name=Rf2c w=0.5e-6 l=13.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4000 -1010 2 0 {name=l191 lab=rf2_2}
+C {devices/lab_pin.sym} 4000 -950 2 0 {name=l192 lab=in}
 C {sg13g2_pr/cap_cmim.sym} 2960 -860 0 0 {name=Cf1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -890 2 0 {name=l29 lab=ip}
 C {devices/lab_pin.sym} 2960 -830 2 0 {name=l30 lab=vss}

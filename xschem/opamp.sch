@@ -52,12 +52,35 @@ C {devices/lab_pin.sym} 800 -970 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {top W/L 36 times the bottom: bottom Vds near 0.2
 V} 720 -925 0 0 0.2 0.2 {}
 T {SINK GATE LINE} 180 -810 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 300 -740 0 0 {name=R1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 -770 0 1 {name=l25 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 300 -710 0 1 {name=l26 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/rppd.sym} 300 -740 0 0 {name=R1a w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 -770 0 1 {name=l25a sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 300 -710 0 1 {name=l26a sig_type=std_logic lab=r1_1}
+C {sg13g2_pr/rppd.sym} 400 -740 0 0 {name=R1b w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -770 0 1 {name=l25b sig_type=std_logic lab=r1_1}
+C {devices/lab_pin.sym} 400 -710 0 1 {name=l26b sig_type=std_logic lab=r1_2}
+C {sg13g2_pr/rppd.sym} 500 -740 0 0 {name=R1c w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 -770 0 1 {name=l25c sig_type=std_logic lab=r1_2}
+C {devices/lab_pin.sym} 500 -710 0 1 {name=l26c sig_type=std_logic lab=r1_3}
+C {sg13g2_pr/rppd.sym} 600 -740 0 0 {name=R1d w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -770 0 1 {name=l25d sig_type=std_logic lab=r1_3}
+C {devices/lab_pin.sym} 600 -710 0 1 {name=l26d sig_type=std_logic lab=r1_4}
+C {sg13g2_pr/rppd.sym} 700 -740 0 0 {name=R1e w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -770 0 1 {name=l25e sig_type=std_logic lab=r1_4}
+C {devices/lab_pin.sym} 700 -710 0 1 {name=l26e sig_type=std_logic lab=r1_5}
+C {sg13g2_pr/rppd.sym} 800 -740 0 0 {name=R1f w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -770 0 1 {name=l25f sig_type=std_logic lab=r1_5}
+C {devices/lab_pin.sym} 800 -710 0 1 {name=l26f sig_type=std_logic lab=r1_6}
+C {sg13g2_pr/rppd.sym} 900 -740 0 0 {name=R1g w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 -770 0 1 {name=l25g sig_type=std_logic lab=r1_6}
+C {devices/lab_pin.sym} 900 -710 0 1 {name=l26g sig_type=std_logic lab=r1_7}
+C {sg13g2_pr/rppd.sym} 1000 -740 0 0 {name=R1h w=0.5e-6 l=24.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 -770 0 1 {name=l25h sig_type=std_logic lab=r1_7}
+C {devices/lab_pin.sym} 1000 -710 0 1 {name=l26h sig_type=std_logic lab=vbc}
 T {100 kohm. Output steps kick the sink gates
 through their Cgd, about 15 pF of gates hold it;
-the tail must not see it} 240 -695 0 0 0.2 0.2 {}
+the tail must not see it. Drawn as 8 equal series
+segments of 24.25 um (194 um in all): one bar is too
+long to place; LVS merges resistors in series} 240 -695 0 0 0.2 0.2 {}
 T {SECOND STAGE} 180 -580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -510 0 0 {name=M6 l=0.4u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -480 0 1 {name=l27 sig_type=std_logic lab=out}

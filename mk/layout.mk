@@ -1,0 +1,25 @@
+# layout: the half drawn by Magic Tcl scripts, one a leaf and layout/half.tcl joining them; the
+# reference netlist for LVS is the half without its estimated wire loads
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_LEAVES := opamp halfbias mdac comparator
+
+BUILT += build/spice/half_drawn.spice build/layout/half.done
+
+build/layout/half.done: $(LAYOUT_LEAVES:%=build/layout/%.done)
+
+build/spice/half_drawn.spice: build/spice/half.spice
+	grep -v cparasitic $< > $@
+
+# a leaf's folder starts empty: Magic would otherwise load a stale device cell of the same name
+build/layout/%.done: layout/%.tcl
+	rm -rf build/layout/$*
+	@mkdir -p $(@D)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -f build/layout/$*/$*.mag
+	touch $@
+
+# the layout plot of the datasheet, from the GDS that signoff writes of the drawn half (not part of all)
+.PHONY: layout-png
+layout-png: build/layout/half.done
+	signoff extract signoff/half.toml half
+	python3 tools/layout_png.py build/extracted/half.gds doc/half_layout.png 900

@@ -9,7 +9,11 @@ up to VR/4 (62.5 mV) costs nothing. The input spans 0.35 to 0.85 V about a 0.6 V
 from a 1.08 to 1.32 V supply over -20 to 85 C.
 
 Every analog block is a transistor-level xschem schematic on the kit's sg13_lv devices, cap_cmim and
-rppd; the sequencer is synthesisable SystemVerilog, co-simulated in ngspice through Verilator.
+rppd; the sequencer is synthesisable SystemVerilog, co-simulated in ngspice through Verilator. One
+half (op-amp, MDAC, two comparators, bias branch) is drawn by Magic Tcl scripts under layout/, with
+a common-centroid capacitor array and interdigitated pairs; it is DRC and LVS clean and extracted
+(signoff/half.toml). The whole converter is still simulated on the schematic (pending row
+half_in_adc).
 
 ## Block diagram
 
@@ -31,31 +35,44 @@ rppd; the sequencer is synthesisable SystemVerilog, co-simulated in ngspice thro
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with the co-simulated sequencer where
-the converter is whole, taken from the last `make check` run of a clean clone; the column "run" names
-the bench of `signoff/adc.toml` that made each.
-Limits are the specification's; the project's own rows are marked "own".
+Figures from the schematic, with the co-simulated sequencer where the converter is whole, taken from
+`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of this change, except the drawn half's
+rows, which come from `signoff run signoff/half.toml` on the extracted half. A blank cell was not
+run here; `make check` runs every row at every corner, and its table is
+`build/signoff/adc/spec/table.md`. Limits are the specification's; the project's own rows are
+marked "own".
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| staircase steps off the endpoint fit, fast range | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0.94 LSB) | convert |
-| staircase steps off the endpoint fit, slow range | 0 | 0 (INL 0 LSB) | run stops, open | 0 (INL 0 LSB) | convert |
+| staircase steps off the endpoint fit, fast range, first code judged | 0 | 0 (INL 0 LSB) | | | convert |
+| staircase steps off the endpoint fit, slow range | 0 | | 0 (INL 0 LSB) | | convert |
 | power, fast range | <= 3500 uW | 241 uW | | | convert |
-| power, slow range (stretch) | <= 600 uW | 66 uW | | | convert |
-| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.071 % | | | residue |
-| op-amp loop phase margin, both ranges, worst of 0.35/0.6/0.85 V | >= 55 deg | 77.5 deg | no operating point, open | 70.5 deg | loop |
-| op-amp unity-gain phase margin, fast range | | 61.4 deg | | 63.7 deg | loop |
-| bias current error, worst of 20 mismatch samples | <= 4 % | 1.95 % | | | bias |
-| range ratio | 3.8 to 4.2 | 3.986 to 4.000 | 3.986 to 3.999 | 3.952 to 3.980 | bias |
-| reference current at 95 % after the supply ramp (1 us, 100 us) | <= 2 us | 0.66, 0 us | 0.80, 0 us | 0.49, 0 us | startup |
-| clock non-overlap (own) | 1 to 4 ns | 1.93 ns | 2.96 ns | 1.42 ns | clkgen |
-| early lead (own) | >= 0.5 ns | 1.28 ns | 1.87 ns | 0.99 ns | clkgen |
-| comparator decision for 1 mV (own) | <= 1.5 ns | 0.71 ns | 1.15 ns | 0.65 ns | comparator |
-| comparator offset sigma, 5 samples (own) | <= 10 mV | 9.0 mV upper, 3.9 mV lower | | | comparator |
-| signal switch on-resistance, worst level (own) | <= 1.4 kohm | 0.26 kohm | 0.37 kohm | 0.23 kohm | switch |
+| power, slow range (stretch) | <= 600 uW | | 42 uW | | convert |
+| residue error after one amplification, no mismatch (own) | <= 0.3 % FS | 0.036 % | 0.139 % | 0.040 % | residue |
+| op-amp loop phase margin, worst of 0.35/0.6/0.85 V, fast range | >= 55 deg | | 75.9 deg | | loop |
+| op-amp loop phase margin, slow range | >= 55 deg | 77.2 deg | 75.2 deg | 80.6 deg | loop |
+| op-amp unity-gain phase margin (sampling state), fast range | | | 61.1 deg | | loop |
+| range ratio | 3.8 to 4.2 | 3.986 to 4.000 | | | bias |
+| largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V (100 us ramp) | 1.531 V | stress |
+| largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.347 V (100 us ramp) | 1.531 V | stress |
+| ready after the supply ramp, reset released at its end (own) | <= 10 us | 2.32 us | 1.32 us (100 us ramp) | | stress |
+| wrong codes over fast, slow and fast conversions (own) | 0 | 0 (ready 4.5 us after each switch) | | | ready |
+| bootstrapped mux switch against a transmission gate of its gate area | | | 0.29 to 0.37 kohm against 1.8 to 18 kohm | | switch |
+| drawn half: settling, span change 125 to 500 ns, extracted (own) | <= 0.15 % FS | 0.034 % | 0.027 % | 0.006 % | half: settle |
+| drawn half: sum to vo and vf, extracted (own) | <= 0.3 fF | 0.145 fF | | | half: couplings |
+| drawn half: sum to the D lines, extracted (own) | <= 0.02 fF | 0.000 fF | | | half: couplings |
 
-The table in `build/signoff/adc/spec/table.md` after `make check` holds every row at every corner;
-the rows not met yet, and the parts not built yet, stand in `signoff/pending` with their figures.
+The MDAC's signal switches (input mux, bottom-plate sampling, Cf to vf) are bootstrapped NMOS, and
+its summing-node and reference switches transmission gates. The specification names transmission
+gates; at ss_cold (1.08 V, -20 C) a transmission gate of the mux switch's gate area measures 1.8 to
+18 kohm over 0.35 to 0.85 V (18 kohm near 0.65 V), against the 1.4 kohm that 0.05 % settling in an
+eighth of a phase allows, while the bootstrapped switch measures 0.29 to 0.37 kohm (switch bench,
+ron_kohm and ron_tg_kohm). The summing node sits at VX = 0.7875 V and the references at 0.35 and
+0.85 V, where transmission gates conduct well.
+
+The rows not met yet, and the parts not built yet, stand in `signoff/pending` with their figures.
+
+![The drawn half: bias branch and op-amp at the bottom, the MDAC with its capacitor array above, the two comparators at the top](doc/half_layout.png)
 
 ## Set-up
 
@@ -66,10 +83,11 @@ make convert-tt    # builds everything, converts the 32-step staircase at typica
 make check         # the tests and the whole sign-off; this is what .ci/run calls
 ```
 
-The project needs ngspice 45 (with XSPICE and its vlnggen script), xschem, Verilator, Icarus
-Verilog, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`,
-the project's sign-off tool. `signoff run signoff/adc.toml` holds every figure to the
-specification's rows at the typical, slow-cold and fast-hot corners; its last line is the verdict,
+The project needs ngspice 45 (with XSPICE and its vlnggen script), xschem, Magic, Netgen, KLayout
+(and its Python module), Verilator, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under
+`$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off tool. `signoff run signoff/adc.toml` holds every figure to the
+specification's rows at the typical, slow-cold and fast-hot corners, and `signoff run
+signoff/half.toml` checks the drawn half (DRC, LVS, extraction and its own rows); its last line is the verdict,
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
@@ -79,15 +97,22 @@ is listed in `signoff/pending`.
 |---|---|---|
 | vin | in | input, 0.35 to 0.85 V, through the source's own impedance (benches use 1 kohm) |
 | vcm, vrefp, vrefn | in | signal ground 0.6 V and references 0.85 / 0.35 V (benches use 50 ohm sources) |
-| ph, selin | in | phase and input select from the sequencer, through kit buffers |
+| ph, selin, rest | in | phase, input select and rest from the sequencer, through kit buffers |
 | fast | in | range: high for 1 MS/s, low for 250 kS/s at a quarter of the bias |
 | dpa dna dpb dnb | out | latched decisions of half A and half B |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The sequencer (`rtl/sequencer.sv`) takes `clk rst_n dpa dna dpb dnb` and gives `ph selin code[7:0]
-valid sample`. CODE changes with VALID, one clock after phase 8. SAMPLE is high for one clock from
-the middle of phase 2, once the first decision is latched: VIN may change from its rising edge until
-the middle of phase 8, and must then be steady through the end of phase 1.
+The sequencer (`rtl/sequencer.sv`) takes `clk rst_n dpa dna dpb dnb` and gives `ph selin rest
+code[7:0] valid sample`. CODE changes with VALID, one clock after phase 8. SAMPLE is high for one
+clock from the middle of phase 2, once the first decision is latched: VIN may change from its rising
+edge until the middle of phase 8, and must then be steady through the end of phase 1.
+
+REST is high while RST_N is low and until one clock before the first phase 1. It holds both early
+clocks high, so both op-amps sit in unity gain and neither summing node is left floating; without it
+a half that waits in its amplify state rails its op-amp. The clock must run while RST_N is low.
+After power-up, RST_N is held low for 10 us after the supply is up; the first code after that is
+right. FAST and the clock frequency change together on the rising edge that starts a phase 1; the
+conversions on both sides of the change are right (rows ready_switch and ready_power).
 
 ## Files
 
@@ -97,7 +122,9 @@ the middle of phase 8, and must then be steady through the end of phase 1.
 | spice/ | the hand-written top (adc.spice) and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks of every row |
-| tools/ | measurement scripts (staircase fit, residue error, stimuli, run times), tested by `make test` |
+| layout/ | Magic Tcl scripts of the drawn half: one a leaf and half.tcl joining them (`make` runs them) |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot), tested by `make test` |
 | tests/ | tests of the tools and the sequencer, test cases, planted faults |
-| signoff/ | adc.toml, the locked limits, the pending list |
-| doc/ | review table, design failures, design review cases |
+| signoff/ | adc.toml, half.toml, the locked limits, the pending list |
+| mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |
+| doc/ | review table, design failures, design review cases, crossings, the half's layout plot |

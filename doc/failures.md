@@ -83,14 +83,54 @@ schematic at the corner named.
   50 ohm sources; convert and startup set a 10 Gohm shunt on every node (0.1 nA at 1 V). The loop
   bench still finds no operating point at ss_cold and stands open (rshunt made its operating point
   converge, but the DC iteration then railed the output).
+- **Loop bench at ss_cold, attempts recorded.** (1) ngspice's transient operating point (optran,
+  3 us) with the 1 Gohm DC path: it converged, but the summing node's path needs milliseconds, so the
+  state it kept had the output at the rail. (2) A nodeset of half A's comparator latches, gmin
+  stepping kept: still no operating point. (3) A 1 MH choke in place of the 1 Gohm path: Newton's
+  iterations ended in NaN at the bias core's node nb, and the transient operating point failed with
+  "timestep too small". The bias core is the trouble, not the latches. (4) optran for 5 us from zero
+  with a 1 Mohm DC path (its zero at 0.5 MHz moves the phase at the 20 MHz unity gain by 0.01 deg) and
+  bootstrap keepers that settle in that time: ss_cold converges, phase margin 75.9 to 88.3 deg in the
+  fast range. Newton's method tried first, before the transient, left NaN behind that the transient
+  could not start from; a nodeset of the bias core's nodes with gmin stepping ran past 10 minutes.
+  At ff_hot in the slow range 20 ns steps stalled in the bias core's start-up (node fastb); 5 ns steps
+  carry it. With 10 Mohm keepers the Cf-to-vf switch stayed open at 0.85 V in the slow range at tt
+  (9.8 deg, the loop of another circuit); 2 Mohm keepers settle, and every corner and range reads
+  75 to 91 deg.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
   samples needs one value a sample. The bench prints offset_up_mv and offset_lo_mv, each with its row.
-- **The first conversion after start-up read code 1 for a code-4 input** once the 10 Gohm shunt was in
-  the convert bench: its operating point leaves the bootstrap capacitors without their precharge, and
-  the first sample passes an unbooted switch. The next conversions were exact. The convert bench runs
-  two conversions before the staircase and tools/staircase.py skips their codes.
+- **The first conversion after start-up read code 1 for a code-4 input** (126 for a mid-scale input
+  that later read 129), at tt and ss_cold in the fast range. An earlier note blamed empty bootstrap
+  capacitors, but probes of voa and suma over the first microseconds showed the cause: during reset
+  PH is low, so half A waited in its amplify state with a summing node that has no DC path. Its
+  op-amp sat at the rail (voa 1.198 V, suma 0.19 V) and its first 125 ns sampling phase left the
+  stored virtual ground 3 mV high (0.791 V against 0.788 V). The sequencer now drives REST, high
+  through reset until one clock before phase 1, and the clock generator holds both early clocks
+  high while it is, so both summing switches are closed and both op-amps sit in unity gain. The
+  convert bench holds reset for 10 us and judges the first code with the rest (code 4, exact).
+- **1.69 V from gate to plate on the Cf-to-vf switch after start** (the same railed op-amp lifting the
+  Cf plate above VDD at ff_hot). With REST the stress bench reads at most 1.53 V across any gate of
+  half A at ff_hot, from the supply ramp through the first conversions.
 - **The convert run at ss_cold, fast range, stopped at 21.8 us with a 2.5e-21 s step** ("cause
   unrecorded") near a clock edge, with the co-simulation's events close to the analog breakpoints.
   The convert deck merges breakpoints within 1 ps (minbreak).
+
+## Layout
+- **Stale device cells in a leaf's build folder.** The comparator script does not empty its folder, and
+  Magic loaded device cells of an earlier run under the same generated names: the leaf then failed
+  DRC and LVS that its script passes. The make rule empties each leaf's folder before its script.
+- **Joining wires 13 um off the comparator's pins, and an extraction that never ended.** layout/half.tcl
+  took the pin positions as offsets from the placed corner, but the comparator's own origin is on
+  its symmetry axis (its box starts at -13 um). The stubs landed inside the comparators and shorted
+  inner nets; DRC found one Metal3 spacing error, and Magic's ext2spice ran for over 40 minutes
+  without finishing. The script now reads each leaf's box and pins in the leaf's own coordinates;
+  the half passes DRC and LVS, and extracts in seconds.
+- **Two 1-fF couplings on the summing node in the first MDAC.** The kit's two-finger summing switches
+  put sum and vf contact strips side by side (1.11 fF). XMsum1 and XMsum2 are drawn in the script with
+  sum and vf contacts at opposite ends of each diffusion: 0.145 fF in the extracted half.
+- **Comparator offset of +12.5 mV after extraction** (schematic under 0.3 mV), from 1 fF more on the
+  latch output op than on on: the ready NAND and the latch NANDs were not mirrored about the pair's
+  axis. The digital row is mirrored and three crossings balance ip/in, xp/xn and op/on: +1.27 mV
+  extracted at tt, against -0.22 mV on the schematic.

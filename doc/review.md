@@ -1,8 +1,9 @@
 # Review table
 
-Each serious finding of the plan's design review, and the test or run that covers it now. The
-runs named here are `signoff sim signoff/adc.toml BENCH --corner CORNER` on the schematic (no
-layout exists yet), except where a row says otherwise.
+Each serious finding of the plan's design review and of the review of the first landing, and the
+test or run that covers it now. The runs named here are `signoff sim signoff/adc.toml BENCH --corner
+CORNER` on the schematic, except where a row says otherwise. The half is drawn (signoff/half.toml),
+but signoff/adc.toml does not simulate its extraction yet (pending row half_in_adc).
 
 | id | finding, in short | fix in the design | covered by |
 |---|---|---|---|
@@ -15,29 +16,49 @@ layout exists yet), except where a row says otherwise.
 | DR7 | a 40 kohm ladder droops 0.6 mV through the 50 ohm reference sources | ladder of 8 x 20 kohm rppd; residue takes VCM and VR at the macro's pins | residue bench (VCM, VREFP, VREFN read at the pins in the same run); budget table below |
 | DR8 | the model's SNDR bound by offset through clipping | stimulus centred on the converter's measured mid-scale at -0.05 dB of its measured range | not yet: the model is a later part (pending rows model_*) |
 | DR9 | staircase levels 0.25 LSB from a code edge | levels at 0.35 V + (8k + 4.25) LSB, the centre of code 8k + 4 | tools/stimulus.py writes the staircase; convert prints each step's code and its error from the endpoint fit |
-| DR10 | run-time caps over budget | time each bench; faults only on short benches (clkgen, loop) | tools/runtimes.py prints every run's time after `make check`; the measured table below is over budget |
-| DR11 | the crossings are never run | `make crossings` at three crossings | not yet: clkgen was run at the three crossings by hand (table in doc/crossings.md); the make target and the other benches are the next issue's |
+| DR10 | run-time caps over budget | time each bench; faults only on short benches (clkgen, loop); long decks start from a settled reset | tools/runtimes.py prints every run's time after `make check`; the measured table below: residue within its budget, convert still over it |
+| DR11 | the crossings are never run | `make crossings` at three crossings (mk/crossings.toml) | doc/crossings.md, written by tools/crossings.py from every block bench, stress and residue at the three crossings |
+| DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.53 V worst seen at ff_hot, 1 us ramp); crossings |
+| DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row (0.036 % tt, 0.139 % ss_cold, 0.040 % ff_hot; 0.046 % at ss with bcs passives) |
+| DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
+| DR15 | staircase INL quantised to whole codes | transition INL and DNL in the datasheet | not yet: the datasheet is the next issue's |
+| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | loop: transient operating point (optran) with a 1 Mohm DC path and 2 Mohm keepers; convert: settled reset start and a step limit of tc/25 | opamp_pm and loop_vo_error at every corner and range (75 to 91 deg); convert at ss_cold, slow range, 32 of 32 steps; four attempts in doc/failures.md |
+| DR18 | output stage under-biased after FAST rises and after power-up | none needed: every conversion after a range switch is right at tt | ready_switch row (wrong codes over fast, slow, fast) and ready_power row (first right code after the supply ramp) at every corner |
+| DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | extraction of the MDAC (leaf LVS clean): sum to vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF, sum to the op-amp output 0 fF in the op-amp; the half's own extraction does not finish yet (pending) |
+| DR20 | benches probe hierarchy that the flat extraction renames | benches to probe ports and sources only | not yet: pending row half_in_adc; signoff/half.toml's settle bench probes ports only |
 
 ## Run time (DR10)
 
-Measured in the CI run of the clean clone on 8 cores, every bench in parallel (wall seconds of one
-ngspice thread each, from tools/runtimes.py). The budget is 200 core-minutes for a whole sign-off run.
+Wall minutes of one ngspice thread each, from tools/runtimes.py, in runs of this change on the
+8-core machine with other runs beside them (a clean-clone CI run prints the same table after
+`make check`). The budget is 200 core-minutes for a whole sign-off run.
 
-| run | budget | measured |
+| run | budget | before | now |
+|---|---|---|---|
+| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 21.3 min at tt (10 us reset, first code judged) |
+| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 21.6 min at ss_cold, all 32 steps |
+| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 2.4 min with 12 levels at tt; 10 levels now |
+| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 1.5 min at ss_cold, 2.2 min at ff_hot slow range |
+| stress (new) | | | 5.8 min at tt (1 us ramp), 9.1 min at ss_cold (100 us ramp) |
+| ready (new) | | | 7.2 min at tt |
+
+Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
+
+| deck | codes | INL |
 |---|---|---|
-| convert, fast range (33 us simulated) | 10 min | 18 to 24 min (tt 19.1, ff_hot 18.1) |
-| convert, slow range (131 us simulated) | 10 min | 24 to 26 min (tt 24.6, ss_cold 25.9, ff_hot 23.8) |
-| residue, one mismatch sample (73 phases) | 2 min | 6.6 to 7.5 min |
-| loop | 1 min | 0.6 to 0.9 min at tt and ff_hot; 3 min time-out at ss_cold |
-| bias, startup, clkgen, comparator, switch | 1 min | 0.3 to 1.3 min |
-| whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time |
+| two warm-up conversions, 2 ns step limit (first landing) | 8k + 4 for k = 0 to 31 | 0 LSB |
+| 10 us reset, step limit tc/25, first code judged | 8k + 4 for k = 0 to 31 | 0 LSB |
 
-The transient of the whole converter costs about 3.7 ms of model evaluation per Newton iteration
-(85% of the time goes to loading the PSP and r3_cmc models of about 600 devices) and needs about
-200 time points per clock period, most of them within 8 ns of the rising clock edge. On a 2-core
-machine the run would take about 2 hours, at CI's limit. Faster convert runs (fewer devices in the
-comparators and switch drivers, or a coarser tolerance that still converges at every corner) are
-the next issue's work; the row stays recorded here, not eased.
+The staircase run is not faster. Counts from ngspice's statistics on a four-conversion deck at tt:
+14,201 accepted and 3,878 rejected time points, 60,756 iterations, 90% of the time in loading the
+models of about 600 devices. trtol 20 and 50 and itl4 50 left every count unchanged, and the step
+limit (2 ns against tc/25 and tc/10) moved the residue bench's points by 3%: the steps are set by
+the breakpoints and rejections around each clock edge (72% of all points lie in the first 6 ns
+after a rising edge), not by the truncation error or the limit. The 10 us reset costs 5% of the
+points. Fewer residue levels (10, still crossing both thresholds from both sides) took the residue
+sample from 6.6 to about 2 min. The staircase's 12 minutes stay open; the levers left are the
+circuit's own edges (the sequencer's bridges and the kit buffers) and fewer devices switching at
+each edge.
 
 ## Residue budget (DR7)
 
@@ -49,5 +70,7 @@ the residue bench on the schematic, estimates say so.
 | reference droop through 50 ohm | 0.16 mV | 3.17 uA of ladder current; a gain term, taken out by reading VR at the pins |
 | finite op-amp gain (68.9 dB, beta 0.44) | 0.08 % gain, estimate | the measured interstage gain is 1.9996 |
 | capacitor mismatch (1 %/sqrt(49 um2) a unit, four units a side) | 0.1 % gain sigma, estimate | measured gains of 10 samples: 1.9988 to 1.9998 |
-| residue error, no mismatch | 0.029 % of full scale | residue bench, tt |
-| residue error, 10 mismatch samples | 0.037 to 0.071 % of full scale | residue_error row (limit 0.3 %) |
+| residue error, no mismatch | 0.036 % of full scale (0.139 % at ss_cold) | residue bench, tt and residue_corners |
+| residue error, 10 mismatch samples | 0.037 to 0.071 % of full scale (first landing, 36 levels) | residue_error row (limit 0.3 %) |
+| sum to vf, extracted MDAC | 0.145 fF, about -0.05 % of gain | leaf extraction (budget 0.3 fF) |
+| D lines to sum, extracted MDAC | 0.000 fF | leaf extraction (budget 0.02 fF) |
