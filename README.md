@@ -56,7 +56,7 @@ marked "own".
 | largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V (100 us ramp) | 1.531 V | stress |
 | largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.347 V (100 us ramp) | 1.531 V | stress |
 | ready after the supply ramp, reset released at its end (own) | <= 10 us | 2.32 us | 1.32 us (100 us ramp) | | stress |
-| wrong codes over fast, slow and fast conversions (own) | 0 | 0 (ready 4.5 us after each switch) | | | ready |
+| wrong codes over fast, slow and fast conversions (own) | 0 | 0 (ready 4.5 us after each switch) | 0 | 1 (first fast conversion, +2 LSB), open | ready |
 | bootstrapped mux switch against a transmission gate of its gate area | | | 0.29 to 0.37 kohm against 1.8 to 18 kohm | | switch |
 | drawn half: settling, span change 125 to 500 ns, extracted (own) | <= 0.15 % FS | 0.034 % | 0.027 % | 0.006 % | half: settle |
 | drawn half: sum to vo and vf, extracted (own) | <= 0.3 fF | 0.145 fF | | | half: couplings |
@@ -111,8 +111,10 @@ REST is high while RST_N is low and until one clock before the first phase 1. It
 clocks high, so both op-amps sit in unity gain and neither summing node is left floating; without it
 a half that waits in its amplify state rails its op-amp. The clock must run while RST_N is low.
 After power-up, RST_N is held low for 10 us after the supply is up; the first code after that is
-right. FAST and the clock frequency change together on the rising edge that starts a phase 1; the
-conversions on both sides of the change are right (rows ready_switch and ready_power).
+right. FAST and the clock frequency change together on the rising edge that starts a phase 1. At tt and
+ss_cold every conversion on both sides of the change is right; at ff_hot the first fast conversion
+after FAST rises reads 2 LSB high while the op-amp's sink gates settle through their 100 kohm filter,
+so it is to be discarded until that filter is mended (row ready_switch, open in signoff/pending).
 
 ## Files
 

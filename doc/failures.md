@@ -55,6 +55,15 @@ schematic at the corner named.
 - **Early lead equal to the non-overlap.** One RC a side made both 2.0 ns at tt. The delay became a
   common RC plus a lead RC, and the RC drivers were widened so that the delay follows the RC rather
   than the MOS corner.
+- **The first fast conversion after FAST rises reads 2 LSB high at ff_hot** (ready bench: 10 for a
+  code-8 input; tt and ss_cold right). The op-amp's sink gates settle through the 100 kohm filter
+  and 15 to 24 pF of gates, about 1.5 us, while its tail follows at once. Open: the filter's mend (a
+  bypass while FAST changes, or the replica on the filtered line) has not been tried.
+- **Crossings.** The loop bench's transient operating point stops at ss with bcs passives in the fast
+  range, and the stress bench stops on a 6.25e-21 s step at ff, 1.32 V, -20 C with the 100 us ramp;
+  both are listed open. The stress bench had stopped the same way at ss with bcs passives while its
+  clock came from a behavioural source that followed the ramped supply; the clock reaches only the
+  sequencer's input bridge, and a plain pulse source cured that case.
 
 ## Sequencer and co-simulation
 - **Verilator did not reset at time 0.** rst_n held low from the start is no edge in a two-state
