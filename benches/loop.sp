@@ -1,6 +1,6 @@
 * loop: phase margin of half A's flip-around loop, loaded by half B, with a Tian probe between voa and vfa
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 fast=1
-.param rdc=1e6
+.param rdc=1e9
 .include ../spice/adc.spice
 
 * HALVES, BIAS AND LADDER AS IN THE TOP
@@ -18,29 +18,26 @@ it 0 vfa dc 0 ac 0
 * BOOTSTRAP CHARGE AT DC
 * A bootstrap capacitor holds its precharge (vdd) only by charge, which an operating point does not
 * keep: its top plate would drift to what leakage sets, and a switch that passes 0.85 V would read
-* open. A 2 Mohm keeper across each capacitor holds vdd at DC and settles in the transient that
-* finds the operating point (10 Mohm left the Cf-to-vf switch open at 0.85 V in the slow range); it
-* is 20 times the capacitor's impedance at the slow range's 10 MHz unity gain.
+* open. A 1 Gohm keeper across each capacitor holds vdd at DC and is open at the loop's frequencies.
 vkxaext kxaext xa.xmdac.ext_b {vdd}
-rkxaext kxaext xa.xmdac.ext_t 2meg
+rkxaext kxaext xa.xmdac.ext_t 1g
 vkxaloop kxaloop xa.xmdac.loop_b {vdd}
-rkxaloop kxaloop xa.xmdac.loop_t 2meg
+rkxaloop kxaloop xa.xmdac.loop_t 1g
 vkxasmp kxasmp xa.xmdac.smp_b {vdd}
-rkxasmp kxasmp xa.xmdac.smp_t 2meg
+rkxasmp kxasmp xa.xmdac.smp_t 1g
 vkxafb kxafb xa.xmdac.fb_b {vdd}
-rkxafb kxafb xa.xmdac.fb_t 2meg
+rkxafb kxafb xa.xmdac.fb_t 1g
 vkxbext kxbext xb.xmdac.ext_b {vdd}
-rkxbext kxbext xb.xmdac.ext_t 2meg
+rkxbext kxbext xb.xmdac.ext_t 1g
 vkxbloop kxbloop xb.xmdac.loop_b {vdd}
-rkxbloop kxbloop xb.xmdac.loop_t 2meg
+rkxbloop kxbloop xb.xmdac.loop_t 1g
 vkxbsmp kxbsmp xb.xmdac.smp_b {vdd}
-rkxbsmp kxbsmp xb.xmdac.smp_t 2meg
+rkxbsmp kxbsmp xb.xmdac.smp_t 1g
 vkxbfb kxbfb xb.xmdac.fb_b {vdd}
-rkxbfb kxbfb xb.xmdac.fb_t 2meg
+rkxbfb kxbfb xb.xmdac.fb_t 1g
 
 * DC PATH OF THE AMPLIFY STATE
-* 1 Mohm from vfa to the summing node, and a current that sets voa; the summing node has no other DC
-* path. With Cf its zero is at 0.5 MHz, and it moves the phase at the unity gain by 0.01 degree.
+* 1 Gohm from vfa to the summing node, and a current that sets voa; the summing node has no other DC path
 rdc vfa suma {rdc}
 isum 0 suma dc 0
 
@@ -69,28 +66,24 @@ rrn vrn0 vrefn 50
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 50
 
-* Every analysis finds its operating point by a transient from zero (ngspice's optran): at ss_cold
-* the bias core's Newton iterations, with gmin or source stepping, end in NaN. Steps of 5 ns carry
-* the bias core's start-up at ff_hot in the slow range, where 20 ns steps stalled. 5 us settles the
-* bias, the keepers and the 1 Mohm path (0.7 us on the summing node's capacitance).
+* Every analysis solves its own operating point; its latches make gmin stepping fail slowly first.
+.option noopiter
 .csparam vdd_v={vdd}
-.csparam rdc_v={rdc}
 
 * Sources change by alter, which keeps the circuit loaded; each analysis solves its own operating point.
 .control
 set noaskquit
-optran 0 0 0 5n 5u 0
 foreach target 0.35 0.6 0.85
-  * the output moves by -rdc per ampere into the summing node; a second pass takes out switch leakage
+  * the output moves by -rdc per ampere into the summing node; corrections take out switch leakage
   setplot const
-  let current = (0.7875 - $target)/rdc_v
-  foreach pass 1 2
+  let current = (0.7875 - $target)/1e9
+  foreach pass 1 2 3
     alter isum dc = $&current
     op
     set oplot = $curplot
     setplot const
     let vo_now = {$oplot}.voa
-    let current = current + (vo_now - $target)/rdc_v
+    let current = current + (vo_now - $target)/1e9
   end
   let vo_v = vo_now
   let vo_err_mv = abs(vo_now - $target)*1000

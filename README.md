@@ -49,9 +49,9 @@ marked "own".
 | power, fast range | <= 3500 uW | 241 uW | | | convert |
 | power, slow range (stretch) | <= 600 uW | | 42 uW | | convert |
 | residue error after one amplification, no mismatch (own) | <= 0.3 % FS | 0.036 % | 0.139 % | 0.040 % | residue |
-| op-amp loop phase margin, worst of 0.35/0.6/0.85 V, fast range | >= 55 deg | | 75.9 deg | | loop |
-| op-amp loop phase margin, slow range | >= 55 deg | 77.2 deg | 75.2 deg | 80.6 deg | loop |
-| op-amp unity-gain phase margin (sampling state), fast range | | | 61.1 deg | | loop |
+| op-amp loop phase margin, worst of 0.35/0.6/0.85 V, fast range | >= 55 deg | 77.5 deg | no operating point, open | 70.5 deg | loop |
+| op-amp loop phase margin, slow range | >= 55 deg | 79.4 deg | no operating point, open | | loop |
+| op-amp unity-gain phase margin (sampling state), fast range | | 61.4 deg | | 63.7 deg | loop |
 | range ratio | 3.8 to 4.2 | 3.986 to 4.000 | | | bias |
 | largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V (100 us ramp) | 1.531 V | stress |
 | largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.347 V (100 us ramp) | 1.531 V | stress |

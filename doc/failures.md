@@ -104,8 +104,13 @@ schematic at the corner named.
   could not start from; a nodeset of the bias core's nodes with gmin stepping ran past 10 minutes.
   At ff_hot in the slow range 20 ns steps stalled in the bias core's start-up (node fastb); 5 ns steps
   carry it. With 10 Mohm keepers the Cf-to-vf switch stayed open at 0.85 V in the slow range at tt
-  (9.8 deg, the loop of another circuit); 2 Mohm keepers settle, and every corner and range reads
-  75 to 91 deg.
+  (9.8 deg, the loop of another circuit); 2 Mohm keepers settle, and single runs at every corner
+  and range read 75 to 91 deg. But in the sign-off run of a clean clone the same deck left the
+  0.6 V level 210 to 250 mV off at ss_cold in both ranges and at tt in the slow range: the state the
+  transient leaves after 5 us is not an operating point, and it moved with small changes of the
+  netlist (the comparator's filter resistors split into segments). The loop bench is back on
+  Newton's method with gmin stepping (1 Gohm path and keepers), which is exact where it converges,
+  and ss_cold stays open in signoff/pending.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over

@@ -22,7 +22,7 @@ but signoff/adc.toml does not simulate its extraction yet (pending row half_in_a
 | DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row (0.036 % tt, 0.139 % ss_cold, 0.040 % ff_hot; 0.046 % at ss with bcs passives) |
 | DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
 | DR15 | staircase INL quantised to whole codes | transition INL and DNL in the datasheet | not yet: the datasheet is the next issue's |
-| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | loop: transient operating point (optran) with a 1 Mohm DC path and 2 Mohm keepers; convert: settled reset start and a step limit of tc/25 | opamp_pm and loop_vo_error at every corner and range (75 to 91 deg); convert at ss_cold, slow range, 32 of 32 steps; four attempts in doc/failures.md |
+| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit of tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold, slow range, 32 of 32 steps; opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
 | DR18 | output stage under-biased after FAST rises and after power-up | not mended yet: at ff_hot the first fast conversion after FAST rises reads +2 LSB; tt and ss_cold are right | ready_switch row (wrong codes over fast, slow, fast; open at ff_hot in signoff/pending) and ready_power row (first right code after the supply ramp) at every corner |
 | DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | extraction of the MDAC (leaf LVS clean): sum to vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF, sum to the op-amp output 0 fF in the op-amp; the half's own extraction does not finish yet (pending) |
 | DR20 | benches probe hierarchy that the flat extraction renames | benches to probe ports and sources only | not yet: pending row half_in_adc; signoff/half.toml's settle bench probes ports only |
@@ -38,7 +38,7 @@ Wall minutes of one ngspice thread each, from tools/runtimes.py, in runs of this
 | convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 21.3 min at tt (10 us reset, first code judged) |
 | convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 21.6 min at ss_cold, all 32 steps |
 | residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 2.4 min with 12 levels at tt; 10 levels now |
-| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 1.5 min at ss_cold, 2.2 min at ff_hot slow range |
+| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | unchanged: the transient operating point tried (1.5 to 2.2 min) is not kept |
 | stress (new) | | | 5.8 min at tt (1 us ramp), 9.1 min at ss_cold (100 us ramp) |
 | ready (new) | | | 7.2 min at tt |
 
