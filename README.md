@@ -36,27 +36,29 @@ half_in_adc).
 ## Results
 
 Figures from the schematic, with the co-simulated sequencer where the converter is whole, taken from
-`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of this change, except the drawn half's
-rows, which come from `signoff run signoff/half.toml` on the extracted half. A blank cell was not
+the `make check` run of a clean clone of this change (convert, residue, stress, ready) and from
+`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of it (loop, switch, bias), except the
+drawn half's rows, which come from `signoff run signoff/half.toml` on the extracted half. A blank cell was not
 run here; `make check` runs every row at every corner, and its table is
 `build/signoff/adc/spec/table.md`. Limits are the specification's; the project's own rows are
 marked "own".
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| staircase steps off the endpoint fit, fast range, first code judged | 0 | 0 (INL 0 LSB) | | | convert |
-| staircase steps off the endpoint fit, slow range | 0 | | 0 (INL 0 LSB) | | convert |
+| staircase steps off the endpoint fit, fast range, first code judged | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0.94 LSB) | convert |
+| staircase steps off the endpoint fit, slow range | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0 LSB) | convert |
 | power, fast range | <= 3500 uW | 241 uW | | | convert |
 | power, slow range (stretch) | <= 600 uW | | 42 uW | | convert |
-| residue error after one amplification, no mismatch (own) | <= 0.3 % FS | 0.036 % | 0.139 % | 0.040 % | residue |
+| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.105 % | | | residue |
+| residue error after one amplification, no mismatch (own) | <= 0.3 % FS | 0.038 % | 0.139 % | 0.040 % | residue |
 | op-amp loop phase margin, worst of 0.35/0.6/0.85 V, fast range | >= 55 deg | 77.5 deg | no operating point, open | 70.5 deg | loop |
 | op-amp loop phase margin, slow range | >= 55 deg | 79.4 deg | no operating point, open | | loop |
 | op-amp unity-gain phase margin (sampling state), fast range | | 61.4 deg | | 63.7 deg | loop |
 | range ratio | 3.8 to 4.2 | 3.986 to 4.000 | | | bias |
-| largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V (100 us ramp) | 1.531 V | stress |
-| largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.347 V (100 us ramp) | 1.531 V | stress |
-| ready after the supply ramp, reset released at its end (own) | <= 10 us | 2.32 us | 1.32 us (100 us ramp) | | stress |
-| wrong codes over fast, slow and fast conversions (own) | 0 | 0 (ready 4.5 us after each switch) | 0 | 1 (first fast conversion, +2 LSB), open | ready |
+| largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V | 1.533 V | stress |
+| largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.346 V | 1.533 V | stress |
+| ready after the supply ramp (1 us, 100 us), reset released at its end (own) | <= 10 us | 2.32, 1.32 us | 2.32, 1.32 us | 2.32, 1.32 us | stress |
+| wrong codes over fast, slow and fast conversions (own) | 0 | 0 | 0 | 1 (first fast conversion after FAST rises, +2 LSB), open | ready |
 | bootstrapped mux switch against a transmission gate of its gate area | | | 0.29 to 0.37 kohm against 1.8 to 18 kohm | | switch |
 | drawn half: settling, span change 125 to 500 ns, extracted (own) | <= 0.15 % FS | 0.034 % | 0.027 % | 0.006 % | half: settle |
 | drawn half: sum to vo and vf, extracted (own) | <= 0.3 fF | 0.145 fF | | | half: couplings |

@@ -29,18 +29,18 @@ but signoff/adc.toml does not simulate its extraction yet (pending row half_in_a
 
 ## Run time (DR10)
 
-Wall minutes of one ngspice thread each, from tools/runtimes.py, in runs of this change on the
-8-core machine with other runs beside them (a clean-clone CI run prints the same table after
-`make check`). The budget is 200 core-minutes for a whole sign-off run.
+Wall minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone CI run of this
+change on 8 cores, every bench in parallel. The budget is 200 core-minutes for a whole sign-off run.
 
-| run | budget | before | now |
+| run | budget | first landing | this change |
 |---|---|---|---|
-| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 21.3 min at tt (10 us reset, first code judged) |
-| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 21.6 min at ss_cold, all 32 steps |
-| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 2.4 min with 12 levels at tt; 10 levels now |
-| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | unchanged: the transient operating point tried (1.5 to 2.2 min) is not kept |
-| stress (new) | | | 5.8 min at tt (1 us ramp), 9.1 min at ss_cold (100 us ramp) |
-| ready (new) | | | 7.2 min at tt |
+| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 20.9 to 23.2 min (10 us reset, first code judged) |
+| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 21.7 to 24.0 min, all 32 steps at every corner |
+| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 1.9 to 2.3 min (10 levels) |
+| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 2.4 to 6.1 min with the transient operating point, since withdrawn; the deck kept is the first landing's |
+| stress (new) | | | 5.4 to 10.9 min |
+| ready (new) | | | 7.0 to 8.1 min |
+| whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 310 core-min, 49 min of wall time, with the new stress and ready benches; signoff/half.toml adds 5 core-min |
 
 Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
 
