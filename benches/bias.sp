@@ -23,11 +23,24 @@ vma iba iba_m 0
 vmb ibb ibb_m 0
 
 * HALF A AND HALF B IN THE SAMPLING STATE: ps and pse high, pa low, so each op-amp sits in unity
-* gain at VX with its sampling capacitors on its output; B's mux takes A's output, as in the top
+* gain at VX with its sampling capacitors on its output; B's mux takes A's output, as in the top.
+* Each half has its own 0 V supply source, which reads its op-amp's currents (its comparators and
+* switches draw none with the clocks held).
 vin vin_s 0 {vcm}
 rin vin_s vin 1k
-xa vin vob vdd voa voa suma vx vthh vthl vrefp vrefn vdd vdd vss dpa dna iba_m vdd vss half
-xb vss voa vss vob vob sumb vx vthh vthl vrefp vrefn vdd vdd vss dpb dnb ibb_m vdd vss half
+xa vin vob vdd voa voa suma vx vthh vthl vrefp vrefn vdd vdd vss dpa dna iba_m vdda vss half
+xb vss voa vss vob vob sumb vx vthh vthl vrefp vrefn vdd vdd vss dpb dnb ibb_m vddb vss half
+vsa vdd vdda 0
+vsb vdd vddb 0
+
+* FORCED OUTPUTS for the second run: each output held 0.2 V above VX (0.7875 V), which its unity-gain feedback
+* puts on the inverting input, so the pair steers the whole tail to the mirror side and the output
+* PMOS is off; the source on the output then carries the sink alone, and the supply the tail and
+* the nulling replica. Open (1 Tohm) in the first run.
+vfa foa 0 {vrefn + 7*(vrefp - vrefn)/8 + 0.2}
+rfa foa voa 1e12
+vfb fob 0 {vrefn + 7*(vrefp - vrefn)/8 + 0.2}
+rfb fob vob 1e12
 
 * BOOTSTRAP CHARGE AT DC
 * A bootstrap capacitor holds its precharge (vdd) only by charge, which an operating point does not
@@ -50,13 +63,13 @@ rkxbsmp kxbsmp xb.xmdac.smp_t 1g
 vkxbfb kxbfb xb.xmdac.fb_b {vdd}
 rkxbfb kxbfb xb.xmdac.fb_t 1g
 
-* Designed ratios to the reference current (the MN1 branch): iba and ibb 1 and 4; each op-amp's
-* tail 12 units and sink 20 units against its 4-unit branch, so 3 and 12 (tail), 5 and 20 (sink).
+* Designed ratios to the reference current (the MN1 branch of biasgen): iba and ibb 1 and 4; each
+* op-amp's tail 12 units, sink 20 units and nulling replica 2 units against its 4-unit branch, so
+* in the slow range 3, 5 and 0.5 (the half's supply 8.5, tail and replica 3.5), four times that fast.
+* The half is read through sources only (its extracted netlist has no device names of the schematic).
 * The analysis runs from the control section alone: with a .tran card too, batch mode runs it twice.
 .control
-save v(voa) v(vob) i(vma) i(vmb) @n.xbg.xmn1.nsg13_lv_nmos[ids]
-+ @n.xa.xop.xm5b.nsg13_lv_nmos[ids] @n.xa.xop.xm7b.nsg13_lv_nmos[ids]
-+ @n.xb.xop.xm5b.nsg13_lv_nmos[ids] @n.xb.xop.xm7b.nsg13_lv_nmos[ids]
+save v(voa) v(vob) i(vma) i(vmb) i(vsa) i(vsb) i(vfa) i(vfb) @n.xbg.xmn1.nsg13_lv_nmos[ids]
 tran 5n 18u
 meas tran iref_s find @n.xbg.xmn1.nsg13_lv_nmos[ids] at=3.9u
 meas tran iref_f find @n.xbg.xmn1.nsg13_lv_nmos[ids] at=17.9u
@@ -64,43 +77,79 @@ meas tran iba_s find i(vma) at=3.9u
 meas tran iba_f find i(vma) at=17.9u
 meas tran ibb_s find i(vmb) at=3.9u
 meas tran ibb_f find i(vmb) at=17.9u
-meas tran tla_s find @n.xa.xop.xm5b.nsg13_lv_nmos[ids] at=3.9u
-meas tran tla_f find @n.xa.xop.xm5b.nsg13_lv_nmos[ids] at=17.9u
-meas tran tlb_s find @n.xb.xop.xm5b.nsg13_lv_nmos[ids] at=3.9u
-meas tran tlb_f find @n.xb.xop.xm5b.nsg13_lv_nmos[ids] at=17.9u
-meas tran ska_s find @n.xa.xop.xm7b.nsg13_lv_nmos[ids] at=3.9u
-meas tran ska_f find @n.xa.xop.xm7b.nsg13_lv_nmos[ids] at=17.9u
-meas tran skb_s find @n.xb.xop.xm7b.nsg13_lv_nmos[ids] at=3.9u
-meas tran skb_f find @n.xb.xop.xm7b.nsg13_lv_nmos[ids] at=17.9u
+meas tran sua_s find i(vsa) at=3.9u
+meas tran sua_f find i(vsa) at=17.9u
+meas tran sub_s find i(vsb) at=3.9u
+meas tran sub_f find i(vsb) at=17.9u
 meas tran vo_a_v find v(voa) at=3.9u
 meas tran vo_b_v find v(vob) at=3.9u
 meas tran vo_a_v find v(voa) at=17.9u
 meas tran vo_b_v find v(vob) at=17.9u
+set first = $curplot
 
-* errors from the designed ratios, slow range then fast range
+* second run, outputs forced; the sources deliver the sink current into the output (negative i)
+alter rfa = 1
+alter rfb = 1
+tran 5n 18u
+meas tran ska_s find i(vfa) at=3.9u
+meas tran ska_f find i(vfa) at=17.9u
+meas tran skb_s find i(vfb) at=3.9u
+meas tran skb_f find i(vfb) at=17.9u
+meas tran tla_s find i(vsa) at=3.9u
+meas tran tla_f find i(vsa) at=17.9u
+meas tran tlb_s find i(vsb) at=3.9u
+meas tran tlb_f find i(vsb) at=17.9u
+meas tran jref_s find @n.xbg.xmn1.nsg13_lv_nmos[ids] at=3.9u
+meas tran jref_f find @n.xbg.xmn1.nsg13_lv_nmos[ids] at=17.9u
+let ska_s = -ska_s
+let ska_f = -ska_f
+let skb_s = -skb_s
+let skb_f = -skb_f
+let iref_s = {$first}.iref_s
+let iref_f = {$first}.iref_f
+let iba_s = {$first}.iba_s
+let iba_f = {$first}.iba_f
+let ibb_s = {$first}.ibb_s
+let ibb_f = {$first}.ibb_f
+let sua_s = {$first}.sua_s
+let sua_f = {$first}.sua_f
+let sub_s = {$first}.sub_s
+let sub_f = {$first}.sub_f
+print ska_s ska_f skb_s skb_f tla_s tla_f tlb_s tlb_f sua_s sua_f sub_s sub_f
+
+* errors from the designed ratios: reference branches, each half's supply in use, sink, tail and
+* replica; slow range then fast range. The forced run's currents are taken against its own reference.
 let err_pct = abs(iba_s / (1 * iref_s) - 1) * 100
 print err_pct
 let err_pct = abs(ibb_s / (1 * iref_s) - 1) * 100
 print err_pct
-let err_pct = abs(tla_s / (3 * iref_s) - 1) * 100
+let err_pct = abs(sua_s / (8.5 * iref_s) - 1) * 100
 print err_pct
-let err_pct = abs(tlb_s / (3 * iref_s) - 1) * 100
+let err_pct = abs(sub_s / (8.5 * iref_s) - 1) * 100
 print err_pct
-let err_pct = abs(ska_s / (5 * iref_s) - 1) * 100
+let err_pct = abs(ska_s / (5 * jref_s) - 1) * 100
 print err_pct
-let err_pct = abs(skb_s / (5 * iref_s) - 1) * 100
+let err_pct = abs(skb_s / (5 * jref_s) - 1) * 100
+print err_pct
+let err_pct = abs(tla_s / (3.5 * jref_s) - 1) * 100
+print err_pct
+let err_pct = abs(tlb_s / (3.5 * jref_s) - 1) * 100
 print err_pct
 let err_pct = abs(iba_f / (4 * iref_f) - 1) * 100
 print err_pct
 let err_pct = abs(ibb_f / (4 * iref_f) - 1) * 100
 print err_pct
-let err_pct = abs(tla_f / (12 * iref_f) - 1) * 100
+let err_pct = abs(sua_f / (34 * iref_f) - 1) * 100
 print err_pct
-let err_pct = abs(tlb_f / (12 * iref_f) - 1) * 100
+let err_pct = abs(sub_f / (34 * iref_f) - 1) * 100
 print err_pct
-let err_pct = abs(ska_f / (20 * iref_f) - 1) * 100
+let err_pct = abs(ska_f / (20 * jref_f) - 1) * 100
 print err_pct
-let err_pct = abs(skb_f / (20 * iref_f) - 1) * 100
+let err_pct = abs(skb_f / (20 * jref_f) - 1) * 100
+print err_pct
+let err_pct = abs(tla_f / (14 * jref_f) - 1) * 100
+print err_pct
+let err_pct = abs(tlb_f / (14 * jref_f) - 1) * 100
 print err_pct
 
 * fast over slow, each current
@@ -108,13 +157,17 @@ let range_ratio = iba_f / iba_s
 print range_ratio
 let range_ratio = ibb_f / ibb_s
 print range_ratio
-let range_ratio = tla_f / tla_s
+let range_ratio = sua_f / sua_s
 print range_ratio
-let range_ratio = tlb_f / tlb_s
+let range_ratio = sub_f / sub_s
 print range_ratio
 let range_ratio = ska_f / ska_s
 print range_ratio
 let range_ratio = skb_f / skb_s
+print range_ratio
+let range_ratio = tla_f / tla_s
+print range_ratio
+let range_ratio = tlb_f / tlb_s
 print range_ratio
 .endc
 .end

@@ -7,90 +7,12 @@
 # Pins: inn and out on the top edge, vbn on the left (at 28.37 um, as halfbias's), inp and vdd on the
 # right, vss on the bottom.
 
-file mkdir build/layout/opamp
-cd build/layout/opamp
-foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
-units microns
-snap internal
+source layout/devices.tcl
+leaf_folder opamp
 
-# R1's segments first. Magic writes rppd without EXTBlock (111/0), which makes it no device: the
-# generated cell goes out to GDS, gets EXTBlock over its resistor from KLayout, and is read back
-# read-only so that the GDS keeps the layer.
-set p [sg13g2::rppd_defaults]
-dict set p w 0.5; dict set p l 24.25; dict set p nx 8; dict set p bar 0; dict set p doports 0
-set r1cell [magic::gencell_makecell sg13g2::rppd {*}$p]
-load $r1cell
-gds write r1seg.gds
-exec python3 -c {
-import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1]); top = ly.top_cell()
-body = db.Region(top.begin_shapes_rec(ly.layer(128, 0)))
-poly = db.Region(top.begin_shapes_rec(ly.layer(5, 0))).interacting(body)
-top.shapes(ly.layer(111, 0)).insert((body + poly).merged().sized(180).sized(155).sized(-155))
-ly.write(sys.argv[1])
-} [file normalize r1seg.gds]
-load opamp -force
-cellname delete $r1cell
-gds readonly true
-gds read r1seg.gds
-load opamp
+# R1's segments first, with EXTBlock over their bodies (rppd_extblock in layout/devices.tcl)
+set r1cell [rppd_extblock opamp 0.5 24.25 8 r1seg.gds]
 
-# place a cell's instance with its origin (the centre of its symmetric box) at (cx, cy)
-proc place {cell name cx cy} {
-    box values 0 0 0 0
-    select cell [getcell $cell]
-    identify $name
-    select cell $name
-    set b [box values]
-    move to [f [expr {$cx-([lindex $b 2]-[lindex $b 0])/2.0}]]um [f [expr {$cy-([lindex $b 3]-[lindex $b 1])/2.0}]]um
-    select clear
-}
-
-proc f {v} {format %.3f $v}
-proc r {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc h3 {x1 x2 y} {r m3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]}
-proc v3 {x y1 y2} {r m3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2}
-proc v2w {x y1 y2} {r m2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2}
-proc via2 {x y} {r via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]}
-# ring tap: Metal1 pad on a guard ring's side, via1, Metal2, via2 up to a Metal3 track at y
-proc tap {x y} {
-    r m1 [expr {$x-0.15}] [expr {$y-0.5}] [expr {$x+0.15}] [expr {$y+0.15}]
-    r m2 [expr {$x-0.15}] [expr {$y-0.5}] [expr {$x+0.15}] [expr {$y+0.15}]
-    r via1 [expr {$x-0.1}] [expr {$y-0.4}] [expr {$x+0.1}] [expr {$y-0.2}]
-    via2 $x $y
-}
-
-# device: a kit generator cell with its own guard ring, its origin placed at (cx, cy)
-proc dev {name kind w l nf cx cy} {
-    global D
-    set p [sg13g2::${kind}_defaults]
-    dict set p w $w; dict set p l $l; dict set p nf $nf; dict set p guard 1; dict set p doports 0
-    place [magic::gencell_makecell sg13g2::$kind {*}$p] $name $cx $cy
-    set pitch [expr {$l+0.38}]
-    set D($name) [list $cx $cy $w $pitch $nf [expr {$nf*$pitch/2.0+0.97}]]
-}
-proc geo {name i} {global D; lindex $D($name) $i}
-# x of source/drain column k, x of finger j, y of the top (+1) or bottom (-1) gate pad, left ring x
-proc sx {n k} {expr {[geo $n 0]+($k-[geo $n 4]/2.0)*[geo $n 3]}}
-proc gx {n j} {expr {[geo $n 0]+($j+0.5-[geo $n 4]/2.0)*[geo $n 3]}}
-proc py {n s} {expr {[geo $n 1]+$s*([geo $n 2]/2.0+0.22)}}
-proc ring {n} {expr {[geo $n 0]-[geo $n 5]+0.46}}
-proc right {n} {expr {[geo $n 0]+[geo $n 5]}}
-# vias from columns to a track at y, from gate pads to their bar
-proc sdv {n ks y} {foreach k $ks {via2 [sx $n $k] $y}}
-proc gv {n js s} {foreach j $js {via2 [gx $n $j] [py $n $s]}}
-# join gate pad j (top s = 1, bottom s = -1) to the next column k on Metal2: dummies and diodes
-proc tie {n j k s} {
-    set w2 [expr {[geo $n 2]/2.0}]
-    set xa [expr {min([gx $n $j], [sx $n $k]-0.1)}]
-    set xb [expr {max([gx $n $j], [sx $n $k]+0.1)}]
-    set ya [expr {[geo $n 1]+$s*($w2-0.3)}]
-    set yb [expr {[geo $n 1]+$s*($w2+0.365)}]
-    r m2 $xa [expr {min($ya,$yb)}] $xb [expr {max($ya,$yb)}]
-}
 # grow the Metal2 gate pads of short fingers outwards: alone they are under Metal2's minimum area
 proc padgrow {n} {
     set w2 [expr {[geo $n 2]/2.0}]
@@ -132,7 +54,7 @@ for {set k 0} {$k < 4} {incr k} {
         set j [expr {2*$p+1}]; set d [expr {2*$p+2}]
         switch $kind {
             5  {lappend tx $d; lappend gn $j [expr {$j+1}]}
-            13 {lappend rx $d; lappend gn $j [expr {$j+1}]}
+            13 {lappend rx $d; lappend gc $j [expr {$j+1}]}
             7  {lappend ox $d; lappend gc $j [expr {$j+1}]}
             D  {lappend vss $d; r m2 [gx $n $j] [expr {$yc+1.7}] [gx $n [expr {$j+1}]] [expr {$yc+2.365}]}
         }
@@ -156,7 +78,7 @@ for {set k 0} {$k < 4} {incr k} {
         sdv $n $rx $yrx
         via2 $XRX $yrx
     }
-    # vbn on the top pads (both spines), vbc on the bottom pads
+    # vbn on the top pads (both spines), vbc on the bottom pads (sink and replica)
     h3 [expr {$XVBN-0.15}] [expr {$XVBNR+0.15}] [py $n 1]
     gv $n $gn 1
     via2 $XVBN [py $n 1]
@@ -232,10 +154,12 @@ via2 $XOX [expr {$yt-8}]
 h3 [expr {$xo-0.2}] [expr {$XOUT+0.15}] $yo
 sdv T7 [seq 2 20 2] $yo
 via2 $XOUT $yo
-h3 [expr {$XVBC-0.15}] [expr {[gx T7 20]+0.3}] [py T7 -1]
+# M13T's gates (bottom pads) on the same vbc track, carried on to the right past T7's ring
+h3 [expr {$XVBC-0.15}] [expr {[gx T13 2]+0.3}] [py T7 -1]
 gv T7 [seq 1 20] -1
+gv T13 {1 2} -1
 via2 $XVBC [py T7 -1]
-# M13T: sources rx, drain n1r; M5T: sources tx, drains tail; both gates vbn (bottom pads)
+# M13T: sources rx, drain n1r; M5T: sources tx, drains tail, gates vbn (bottom pads)
 h3 [expr {[sx T13 0]-0.1}] [expr {$XRX+0.15}] [expr {$yt-4}]
 sdv T13 {0 1 3 4} [expr {$yt-4}]
 via2 $XRX [expr {$yt-4}]
@@ -248,10 +172,9 @@ via2 $XTX $yt
 h3 [expr {[sx T5 2]-0.1}] [expr {$XTAIL+0.15}] [expr {$yt+2}]
 sdv T5 [seq 2 12 2] [expr {$yt+2}]
 via2 $XTAIL [expr {$yt+2}]
-h3 [expr {[gx T13 1]-0.3}] [expr {$XVBNR+0.15}] [py T13 -1]
-gv T13 {1 2} -1
+h3 [expr {[gx T5 1]-0.3}] [expr {$XVBNR+0.15}] [py T5 -1]
 gv T5 [seq 1 12] -1
-via2 $XVBNR [py T13 -1]
+via2 $XVBNR [py T5 -1]
 
 # ---- spines
 v2w $XVSS 0.5 [expr {$ytop-2.2+0.15}]
@@ -260,7 +183,7 @@ v2w $XVBC [expr {[py B0 -1]-0.15}] 57.15
 v2w $XOX [expr {$yb0+0.35-0.15}] [expr {$yt-8+0.15}]
 v2w $XTX [expr {$yb0-0.35-0.15}] [expr {$yt+0.15}]
 v2w $XRX [expr {$yb1+1.05-0.15}] [expr {$yt-4+0.15}]
-v2w $XVBNR [expr {[py B0 1]-0.15}] [expr {[py T13 -1]+0.15}]
+v2w $XVBNR [expr {[py B0 1]-0.15}] [expr {[py T5 -1]+0.15}]
 v2w $XOUT [expr {$yo-0.15}] [expr {$H-0.35}]
 v2w $XN1R [expr {$yt-2-0.15}] [expr {$ytop+4.22+0.15}]
 v2w $XTAIL [expr {$yt+2-0.15}] [expr {$ytop-0.6+0.15}]
@@ -349,13 +272,6 @@ h3 [expr {[gx N12 2]-0.3}] $W [py N12 -1]
 gv N12 {2 3} -1
 
 # ---- pins (Metal3 on the cell's edge), in the schematic's port order
-proc pin {name idx x1 y1 x2 y2} {
-    r m3 $x1 $y1 $x2 $y2
-    label $name c m3
-    select area label
-    port make $idx
-    select clear
-}
 pin inp 1 [expr {$W-1.0}] [expr {[py N12 -1]-0.5}] $W [expr {[py N12 -1]+0.5}]
 pin inn 2 [expr {$xinn-0.5}] [expr {$H-1.0}] [expr {$xinn+0.5}] $H
 via2 $XOUT [expr {$H-0.5}]

@@ -105,16 +105,6 @@ class BadInput(unittest.TestCase):
     def test_no_valid_pulse_fails(self):
         self.assertEqual(self.run_main(os.path.join(CASES, "staircase_no_valid.txt")), 1)
 
-    def test_warmup_conversions_are_skipped(self):
-        path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "staircase_warmup.txt")
-        write(path, table([1, 200] + IDEAL))
-        self.assertEqual(staircase.main(["staircase", "--warmup", "2", path]), 0)
-        self.assertEqual(staircase.judge(staircase.codes_at_valid(table([1, 200] + IDEAL))[2:])[0]["bad_steps"], 0)
-        self.assertGreater(staircase.judge(staircase.codes_at_valid(table([1, 200] + IDEAL)))[0]["bad_steps"], 0)
-
-    def test_garbled_warmup_count_fails(self):
-        self.assertEqual(staircase.main(["staircase", "--warmup", "two", os.path.join(CASES, "staircase_garbled.txt")]), 2)
-
     def test_written_table_passes(self):
         path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "staircase_ideal.txt")
         write(path, table(IDEAL))

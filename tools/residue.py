@@ -6,38 +6,20 @@ sampled VIN (SELIN high when PH falls) count. VIN is read when PH falls, the out
 references when PH rises again, and D in the middle of the amplify phase.
 """
 
-import math
 import os
 import sys
+
+from staircase import TableError, read_table as read_rows
 
 COLUMNS = ["time", "vdd", "ph", "selin", "vin", "voa", "dpa", "dna", "vcm", "vrefp", "vrefn"]
 FULL_SCALE = 0.5
 LEAST_LEVELS = 10
 
 
-class TableError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or [name.lower() for name in lines[0]] != COLUMNS:
-        raise TableError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    columns = [[] for _ in COLUMNS]
-    for number, words in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise TableError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-        if len(row) != len(COLUMNS) or not all(map(math.isfinite, row)):
-            raise TableError(f"{path}, line {number}: expected {len(COLUMNS)} finite values")
-        for column, value in zip(columns, row):
-            column.append(value)
-    return dict(zip(COLUMNS, columns))
+    """The columns of the bench's table by name, read as the staircase's table is."""
+    rows = read_rows(path, COLUMNS)
+    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
 
 
 def at(table, name, time):

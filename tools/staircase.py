@@ -90,16 +90,10 @@ def judge(codes, steps=STEPS):
 
 
 def main(argv):
-    """staircase.py [--warmup N] [TABLE]: the first N conversions settle the circuit and are skipped."""
-    args, warmup = list(argv[1:]), 0
-    if args[:1] == ["--warmup"]:
-        if len(args) < 2 or not args[1].isdigit():
-            print("staircase: --warmup takes a count of conversions", file=sys.stderr)
-            return 2
-        warmup, args = int(args[1]), args[2:]
-    path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
+    """staircase.py [TABLE]: the codes at each rise of VALID, judged against the staircase."""
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
     try:
-        figures, lines = judge(codes_at_valid(read_table(path))[warmup:])
+        figures, lines = judge(codes_at_valid(read_table(path)))
     except TableError as error:
         print(f"staircase: {error}", file=sys.stderr)
         return 1

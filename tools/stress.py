@@ -93,6 +93,16 @@ def read_netlist(path, cells, top):
             top.append(words)
 
 
+def read_run(folder):
+    """The cells of a run's folder (cells.spice, then the deck's own subcircuits in run.sp) and the
+    deck's top-level lines."""
+    cells, top = {}, []
+    read_netlist(os.path.join(folder, "cells.spice"), cells, top)
+    top = []
+    read_netlist(os.path.join(folder, "run.sp"), cells, top)
+    return cells, top
+
+
 def devices(cells, lines, prefix, nets):
     """(name, drain, gate, source) of every MOS in `lines` and below, nets by their full names."""
     found = []
@@ -101,7 +111,7 @@ def devices(cells, lines, prefix, nets):
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         if len(nodes) < 2:
-            raise StressError(f"unreadable instance line in {cell}: {' '.join(words)}")
+            raise StressError(f"unreadable instance line in {prefix or 'the deck'}: {' '.join(words)}")
         model, nodes = nodes[-1], nodes[:-1]
         path = f"{prefix}{words[0]}"
         full = [nets.get(node, node if node in GROUND else f"{prefix}{node}") for node in nodes]
@@ -146,10 +156,7 @@ def worst(vectors, mosfets):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        cells, top = {}, []
-        read_netlist(os.path.join(folder, "cells.spice"), cells, top)
-        top = []
-        read_netlist(os.path.join(folder, "run.sp"), cells, top)
+        cells, top = read_run(folder)
         mosfets = [mos for mos in devices(cells, top, "", {}) if mos[0].startswith(INSTANCE + ".")]
         if not mosfets:
             raise StressError(f"no MOS under {INSTANCE}")

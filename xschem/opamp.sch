@@ -139,22 +139,13 @@ T {wide for a low Vgs; M12 still ends near triode,
 Rz stays 3.5 to 6 over 1/gm of M6} 1200 -5 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -50 0 0 {name=M13B l=12u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -80 0 1 {name=l57 sig_type=std_logic lab=rx}
-C {devices/lab_pin.sym} 1720 -50 0 0 {name=l58 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1720 -50 0 0 {name=l58 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1760 -20 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1760 -50 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {2 units: M11 plus M12} 1680 -5 0 0 0.2 0.2 {}
+T {2 units: M11 plus M12; on the filtered vbc, so that the
+replica follows M6 when FAST changes the bias} 1680 -5 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -50 0 0 {name=M13T l=2u w=48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -80 0 1 {name=l61 sig_type=std_logic lab=n1r}
-C {devices/lab_pin.sym} 2200 -50 0 0 {name=l62 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2200 -50 0 0 {name=l62 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 2240 -20 0 1 {name=l63 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 2240 -50 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {ESTIMATED WIRE LOADS} 180 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 300 180 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 300 150 0 1 {name=l65 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 300 210 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 180 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 780 150 0 1 {name=l67 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 780 210 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 180 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1260 150 0 1 {name=l69 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1260 210 0 1 {name=l70 sig_type=std_logic lab=vss}

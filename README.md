@@ -12,8 +12,9 @@ Every analog block is a transistor-level xschem schematic on the kit's sg13_lv d
 rppd; the sequencer is synthesisable SystemVerilog, co-simulated in ngspice through Verilator. One
 half (op-amp, MDAC, two comparators, bias branch) is drawn by Magic Tcl scripts under layout/, with
 a common-centroid capacitor array and interdigitated pairs; it is DRC and LVS clean and extracted
-(signoff/half.toml). The whole converter is still simulated on the schematic (pending row
-half_in_adc).
+(signoff/half.toml). Both halves of the converter are simulated from that extraction in every
+bench of signoff/adc.toml, with each drawn device's fingers merged back into one
+(tools/merge_fingers.py); the clock generator, bias generator and ladder are still schematics.
 
 ## Block diagram
 

@@ -55,10 +55,13 @@ schematic at the corner named.
 - **Early lead equal to the non-overlap.** One RC a side made both 2.0 ns at tt. The delay became a
   common RC plus a lead RC, and the RC drivers were widened so that the delay follows the RC rather
   than the MOS corner.
-- **The first fast conversion after FAST rises reads 2 LSB high at ff_hot** (ready bench: 10 for a
+- **The first fast conversion after FAST rises read 2 LSB high at ff_hot** (ready bench: 10 for a
   code-8 input; tt and ss_cold right). The op-amp's sink gates settle through the 100 kohm filter
-  and 15 to 24 pF of gates, about 1.5 us, while its tail follows at once. Open: the filter's mend (a
-  bypass while FAST changes, or the replica on the filtered line) has not been tried.
+  and 15 to 24 pF of gates, about 1.5 us, while its tail follows at once; the nulling device's
+  replica (M13) was biased from the unfiltered vbn, so for that time it set Rz for four times the
+  current that M6 carried. M13's gates moved to the filtered vbc (schematic and layout), so the
+  replica follows M6: 0 wrong codes at ff_hot on the schematic, and on the extracted half (ready
+  bench; figures in the README).
 - **Crossings.** The loop bench's transient operating point stops at ss with bcs passives in the fast
   range, and the stress bench stops on a 6.25e-21 s step at ff, 1.32 V, -20 C with the 100 us ramp;
   both are listed open. The stress bench had stopped the same way at ss with bcs passives while its
@@ -148,3 +151,24 @@ schematic at the corner named.
   latch output op than on on: the ready NAND and the latch NANDs were not mirrored about the pair's
   axis. The digital row is mirrored and three crossings balance ip/in, xp/xn and op/on: +1.27 mV
   extracted at tt, against -0.22 mV on the schematic.
+- **The extracted half in the converter's benches ran at half speed and timed out.** Magic extracts
+  each gate finger as a device (449 MOS in the half against the schematic's 194 instances): the
+  residue sample took 7.0 min against 2 on the schematic, and the stress run with the 100 us ramp
+  stopped at its 20-minute limit (10.9 min on the schematic). tools/merge_fingers.py joins fingers
+  in parallel back into one device (w summed, ng the count, junction areas summed, as the kit's
+  model takes a multi-finger device and scales its mismatch) and leaves out dummies with all four
+  terminals on one net; signoff matches that netlist against the schematic as the project's own
+  extraction. 248 devices; the residue sample at tt takes 3.0 min and reads 0.075 % (0.079 %
+  unmerged).
+
+## Benches on the extracted half
+- **The bias bench read its currents from device names that the extraction does not keep**
+  (@n.xa.xop.xm5b...): on the extracted half every measure of a tail or sink current found nothing.
+  The bench now reads the half through sources only: each half's own 0 V supply source gives its
+  op-amp's current in use (tail, sink and replica, 8.5 reference units in the slow range), and a
+  second run holds each output 0.2 V above VX, so the pair steers the tail to the mirror side and the
+  output PMOS is off: the source on the output carries the sink alone and the supply the tail and
+  the replica. 0.08 to 0.47 % from the designed ratios at tt (extracted).
+- **A keeper on a net the netlist lacks would float unnoticed.** ngspice takes an unknown dotted
+  name as a new node. tools/probes.py, the post step of the loop and bias benches, walks every
+  dotted node of the deck down its cells (hierarchical or flat) and fails the run when one is missing.

@@ -2,8 +2,9 @@
 
 Each serious finding of the plan's design review and of the review of the first landing, and the
 test or run that covers it now. The runs named here are `signoff sim signoff/adc.toml BENCH --corner
-CORNER` on the schematic, except where a row says otherwise. The half is drawn (signoff/half.toml),
-but signoff/adc.toml does not simulate its extraction yet (pending row half_in_adc).
+CORNER`. The half is drawn (signoff/half.toml), and every bench of signoff/adc.toml simulates its
+extraction in both halves (fingers merged by tools/merge_fingers.py); runs of the first landing
+and of the issue before this one were on the schematic, and say so.
 
 | id | finding, in short | fix in the design | covered by |
 |---|---|---|---|
@@ -24,8 +25,8 @@ but signoff/adc.toml does not simulate its extraction yet (pending row half_in_a
 | DR15 | staircase INL quantised to whole codes | transition INL and DNL in the datasheet | not yet: the datasheet is the next issue's |
 | DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit of tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold, slow range, 32 of 32 steps; opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
 | DR18 | output stage under-biased after FAST rises and after power-up | not mended yet: at ff_hot the first fast conversion after FAST rises reads +2 LSB; tt and ss_cold are right | ready_switch row (wrong codes over fast, slow, fast; open at ff_hot in signoff/pending) and ready_power row (first right code after the supply ramp) at every corner |
-| DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | extraction of the MDAC (leaf LVS clean): sum to vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF, sum to the op-amp output 0 fF in the op-amp; the half's own extraction does not finish yet (pending) |
-| DR20 | benches probe hierarchy that the flat extraction renames | benches to probe ports and sources only | not yet: pending row half_in_adc; signoff/half.toml's settle bench probes ports only |
+| DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | signoff/half.toml's couplings rows on the extracted half: sum to vo and vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF (budget 0.02 fF) |
+| DR20 | benches probe hierarchy that the flat extraction renames | signoff maps a schematic net name (xa.xmdac.ext_t) to the extraction's (xa.xmdac_ext_t); the bias bench reads the half through sources only (each half's supply, and a run with the outputs forced that splits sink from tail); tools/probes.py fails a run whose deck names a net that its cells lack | every bench of signoff/adc.toml on the extracted half; tests/test_probes.py (schematic and flat names, a missing net, a missing instance) |
 
 ## Run time (DR10)
 
