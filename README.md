@@ -114,10 +114,11 @@ REST is high while RST_N is low and until one clock before the first phase 1. It
 clocks high, so both op-amps sit in unity gain and neither summing node is left floating; without it
 a half that waits in its amplify state rails its op-amp. The clock must run while RST_N is low.
 After power-up, RST_N is held low for 10 us after the supply is up; the first code after that is
-right. FAST and the clock frequency change together on the rising edge that starts a phase 1. At tt and
-ss_cold every conversion on both sides of the change is right; at ff_hot the first fast conversion
-after FAST rises reads 2 LSB high while the op-amp's sink gates settle through their 100 kohm filter,
-so it is to be discarded until that filter is mended (row ready_switch, open in signoff/pending).
+right. FAST and the clock frequency change together on the rising edge that starts a phase 1;
+every conversion on both sides of the change is right at every corner (ready bench, row
+ready_switch). The op-amp's sink gates settle through their 100 kohm filter in about 1.5 us after
+FAST changes; the nulling device's replica sits on the same filtered line, so the compensation
+follows the output stage while they do.
 
 ## Files
 
@@ -127,8 +128,8 @@ so it is to be discarded until that filter is mended (row ready_switch, open in 
 | spice/ | the hand-written top (adc.spice) and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks of every row |
-| layout/ | Magic Tcl scripts of the drawn half: one a leaf and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot), tested by `make test` |
+| layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |
