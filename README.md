@@ -127,10 +127,11 @@ follows the output stage while they do.
 | xschem/ | leaf schematics (opamp, mdac, comparator, halfbias, clkgen, biasgen, ladder) and the half |
 | spice/ | the hand-written top (adc.spice) and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model: one half (half.sv), the converter around the sequencer RTL (adc_model.sv) and its testbench, run by tools/model.py (ideal, sine, staircase) |
 | benches/ | ngspice decks of every row |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot), the extraction's finger merge and the benches' probe check, tested by `make test` |
-| tests/ | tests of the tools and the sequencer, test cases, planted faults |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |
 | doc/ | review table, design failures, design review cases, crossings, the half's layout plot |
