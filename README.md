@@ -128,9 +128,10 @@ follows the output stage while they do.
 | spice/ | the hand-written top (adc.spice) and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model: one half (half.sv), the converter around the sequencer RTL (adc_model.sv) and its testbench, run by tools/model.py (ideal, sine, staircase) |
-| benches/ | ngspice decks of every row |
+| benches/ | ngspice decks of every row, and the sequencer's Icarus benches (seq_bench.sv with the model, seq_reset.sv) |
+| flow/ | the sequencer's ORFS configuration (config.mk, constraint.sdc at 8 MHz with a 5% derate, tracks and routing adjustment) and sta.tcl, the timing, power and area of the routed design at each corner; `make seq-flow` (tools/seqflow.py) runs it |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |

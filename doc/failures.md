@@ -76,6 +76,14 @@ schematic at the corner named.
   breakpoints only within 10 delmin; a sum of 0.2 ns steps ended 1.2e-19 s short of the edge. The
   sequencer's netlist sets minbreak to 1 fs.
 - **vlnggen recognises only .v sources**, and names its output ".so" for a .sv file; the make rule renames it.
+- **The flow script's first timing read 0.000 ns of setup and hold slack at every corner.**
+  flow/sta.tcl took sta::worst_slack_cmd, which returns seconds (3.96e-8), and printed it in ns
+  to four places. It reads sta::worst_slack -max and -min, in the Liberty's ns: 39.58 ns and
+  0.37 ns at the slow corner of the same routed design.
+- **seq_bench's first run found "VALID with no conversion sampled" once a setting.** The converter
+  goes on converting the last level until the next reset, and the bench had listed only the levels
+  it applied. It now takes each conversion's VIN when SAMPLE rises (steady from SELIN rising
+  through A's sample, moved only after SAMPLE), so every VALID has its level.
 
 ## Benches
 - **Every deck with a .tran card and a control section ran its transient twice.** ngspice in batch mode
