@@ -4,8 +4,9 @@ souffle-cyclic is an 8-bit single-ended cyclic ADC hard macro on IHP SG13G2 for 
 readout of a low-cost image sensor. It converts at 1 MS/s from an 8 MHz clock, and at 250 kS/s from
 2 MHz on a quarter of the bias current in a binned, low-power range. Two flip-around MDACs resolve
 1.5 bits each per clock phase and pass the residue back and forth for eight phases; the half bit of
-redundancy in every decision is removed by digital correction in the sequencer, so comparator offset
-up to VR/4 (62.5 mV) costs nothing. The input spans 0.35 to 0.85 V about a 0.6 V signal ground,
+redundancy in every decision is removed by digital correction in the sequencer, so a comparator
+offset up to just under VR/4 (62.5 mV) leaves no missing code and no reversal; it moves code edges by
+at most offset/VR (0.24 LSB at 60 mV, the sequencer's bench, seq_bench). The input spans 0.35 to 0.85 V about a 0.6 V signal ground,
 from a 1.08 to 1.32 V supply over -20 to 85 C.
 
 Every analog block is a transistor-level xschem schematic on the kit's sg13_lv devices, cap_cmim and
