@@ -332,8 +332,8 @@ set tref 65.0
 foreach {nm x wn wp tgn tgp} [list \
         Md3 [expr {[lindex $lx(csb) 0]+0.255}] 1 2 66.65 67.2 \
         Md1 [expr {[lindex $lx(csa) 0]+0.255}] 1 2 65.55 66.1 \
-        Md2 [expr {[lindex $lx(csa) 1]+0.255}] 2 1 65.55 66.1 \
-        Md4 [expr {[lindex $lx(csb) 1]+0.255}] 2 1 66.65 67.2] {
+        Md2 [expr {[lindex $lx(csa) end]+0.255}] 2 1 65.55 66.1 \
+        Md4 [expr {[lindex $lx(csb) end]+0.255}] 2 1 66.65 67.2] {
     nmos X${nm}n $x $RNT $wn 0.13 1
     pmos X${nm}p $x $RPB $wp 0.13 1
     set xd [sdx $x 0.13 1 0] ; set xs [sdx $x 0.13 1 1]
