@@ -12,7 +12,7 @@ TESTS :=
 include $(sort $(wildcard mk/*.mk))
 
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
-STIMULI := $(addprefix build/benches/,staircase.spice residue.spice ready.spice power.spice)
+STIMULI := $(addprefix build/benches/,staircase.spice edges.spice residue.spice ready.spice power.spice)
 
 .PHONY: all netlists test check clean convert-tt
 .DELETE_ON_ERROR:

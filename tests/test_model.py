@@ -162,6 +162,48 @@ class Runner(unittest.TestCase):
         self.assertEqual([int(code) for _, _, code in steps], IDEAL_CODES)
         self.assertEqual(written, IDEAL_CODES)
 
+    def ramp(self, params_path):
+        with tempfile.TemporaryDirectory() as work:
+            result = run("ramp", params_path, "--dir", work)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(os.path.join(work, "model_transitions.txt")) as handle:
+                rows = [line.split() for line in handle if not line.startswith("#")]
+        return figures(result.stdout), rows
+
+    def test_ramp_command_on_ideal_halves(self):
+        values, rows = self.ramp(case("ideal"))
+        self.assertEqual(values, {"dnl_max_lsb": 0.0, "inl_max_lsb": 0.0, "missing_codes": 0, "reversed": 0})
+        self.assertEqual([int(row[0]) for row in rows], list(range(1, 256)))
+        for row in rows:
+            # code c spans vrefn + [c - 0.25, c + 0.75) LSB
+            self.assertAlmostEqual(float(row[1]), 0.35 + (int(row[0]) - 0.25) * LSB, delta=1e-7, msg=row)
+        self.assertLessEqual({row[2] for row in rows[:-1]} | {row[3] for row in rows}, {"+0.0000", "-0.0000"})
+        self.assertEqual(rows[-1][2], "-")
+
+    def test_ramp_command_reads_an_offset(self):
+        # A's four residues each 3 LSB high move the transfer 3 (1/2 + 1/8 + 1/32 + 1/128) = 1.992 LSB down
+        with tempfile.TemporaryDirectory() as work:
+            path = os.path.join(work, "offset.txt")
+            params = model.ideal_params()
+            params["a.offset"] = 3 * LSB
+            model.write_params(path, params)
+            values, rows = self.ramp(path)
+        self.assertLess(values["dnl_max_lsb"], 0.02)
+        self.assertLess(values["inl_max_lsb"], 0.02)
+        for row in (rows[0], rows[95], rows[-1]):
+            self.assertAlmostEqual(float(row[1]), 0.35 + (int(row[0]) - 0.25 - 1.9922) * LSB, delta=LSB / 64, msg=row)
+
+    def test_ramp_command_finds_a_missing_code(self):
+        # both gains 1.95: code 159, just below the first decision's upper threshold (160 LSB), never appears
+        with tempfile.TemporaryDirectory() as work:
+            path = os.path.join(work, "gain.txt")
+            model.write_params(path, model.ideal_params(1.95))
+            values, rows = self.ramp(path)
+        self.assertEqual(values["missing_codes"], 1)
+        self.assertAlmostEqual(values["dnl_max_lsb"], 1.0, places=3)
+        self.assertEqual(rows[158][1], rows[159][1])
+        self.assertEqual(rows[158][2], "-1.0000")
+
     def test_bad_parameter_files_fail(self):
         for name, message in (("nonexistent", r"cannot read .*model_nonexistent\.txt"),
                               ("missing_key", r"model_missing_key\.txt: missing b\.settle"),
@@ -169,7 +211,7 @@ class Runner(unittest.TestCase):
                               ("repeated", r"model_repeated\.txt, line 15: key 'b\.gain' repeated \(first on line 14\)"),
                               ("unknown_key", r"model_unknown_key\.txt, line 13: unknown key 'a\.vy'"),
                               ("not_finite", r"model_not_finite\.txt, line 20: value '1e999' of b\.vx is not finite")):
-            for command in ("sine", "staircase"):
+            for command in ("sine", "staircase", "ramp"):
                 with self.subTest(case=name, command=command):
                     result = run(command, case(name))
                     self.assertNotEqual(result.returncode, 0)
@@ -220,6 +262,17 @@ class Codes(unittest.TestCase):
             with self.subTest(text=text):
                 with self.assertRaisesRegex(model.ModelError, message):
                     self.read(text, 3)
+
+
+class RampLevels(unittest.TestCase):
+    def test_grid_is_half_a_step_off_the_transitions(self):
+        params = model.ideal_params()
+        levels = model.ramp_levels(params, 0.35 + 0.75 * LSB, 0.35 + 254.75 * LSB, per_lsb=4, margin=2)
+        steps = [(level - 0.35) / LSB * 4 for level in levels]
+        self.assertAlmostEqual(steps[0], 3 - 8 + 0.5)
+        self.assertAlmostEqual(steps[-1], 1019 + 8 + 0.5)
+        for step in steps:
+            self.assertAlmostEqual(step % 1, 0.5)
 
 
 class Transitions(unittest.TestCase):

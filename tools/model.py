@@ -4,6 +4,8 @@
 The parameter file holds one `key value` a line, and `#` starts a comment: vcm, vrefp and vrefn,
 then gain, dac, offset, vthh, vthl, settle and vx of each half (a., b.), every key exactly once.
 The work folder (--dir, a temporary one by default) keeps the compiled model, levels and codes.
+Commands: ideal (SNDR of ideal halves and of two gain errors), sine, staircase, and ramp (DNL and INL
+from every code transition, tools/transitions.py).
 """
 
 import argparse
@@ -18,6 +20,7 @@ import tempfile
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sndr  # noqa: E402
+import transitions  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["model/tb.sv", "model/adc_model.sv", "model/half.sv", "rtl/sequencer.sv"]
@@ -33,6 +36,8 @@ SINE_CYCLES = 1021         # prime, so every sample falls on its own phase
 BACKOFF_DB = 0.05          # sine amplitude below the measured range
 COARSE_LSB = 0.25          # ramp step
 FINE_STEPS = 16            # each coarse step at an end is read again in this many steps
+RAMP_PER_LSB = 64         # levels a nominal LSB on the transition ramp: each T(c) to 1/128 LSB
+RAMP_MARGIN_LSB = 2       # the transition ramp runs this far past the transfer's ends
 VCM, VREFP, VREFN = 0.6, 0.85, 0.35
 IDEAL_VX = 0.7875
 
@@ -250,6 +255,42 @@ def command_staircase(model, params, work):
         print(f"step {step} vin_v {level:.6f} code {code}")
 
 
+def ramp_levels(params, first, last, per_lsb=RAMP_PER_LSB, margin=RAMP_MARGIN_LSB):
+    """A fine ramp from `margin` LSB below `first` to `margin` LSB above `last`, on a grid of
+    1/per_lsb LSB offset half a step from vrefn + k/per_lsb LSB, so no level sits on an ideal
+    transition (vrefn + (c - 0.25) LSB) and each ideal transition is read exactly, midway."""
+    step = lsb(params) / per_lsb
+    low = math.floor((first - params["vrefn"]) / step) - margin * per_lsb
+    high = math.ceil((last - params["vrefn"]) / step) + margin * per_lsb
+    return [params["vrefn"] + (index + 0.5) * step for index in range(low, high + 1)]
+
+
+def command_ramp(model, params, work):
+    """Every transition T(1)..T(255) on a ramp over the transfer's ends (found by transfer_ends), DNL
+    and INL against the endpoint fit; writes model_transitions.txt."""
+    first, last = transfer_ends(model, params, "ends")
+    levels = ramp_levels(params, first, last)
+    codes = model.convert(params, levels, "ramp")
+    figures = transitions.linearity(levels, codes)
+    found, dnl, inl = figures["transitions"], figures["dnl"], figures["inl"]
+    with open(os.path.join(work, "model_transitions.txt"), "w") as handle:
+        handle.write(f"# code c, transition T(c) in V (midway between the first level reading c or more and the"
+                     f" level before it, {lsb(params) / RAMP_PER_LSB:.4e} V apart), DNL(c) = (T(c+1) - T(c))/LSB_avg - 1 and"
+                     f" INL(c) against the endpoint fit in LSB_avg = {figures['lsb']:.6e} V\n")
+        for code in sorted(found):
+            width = f"{dnl[code]:+.4f}" if code in dnl else "-"
+            handle.write(f"{code} {found[code]:.7f} {width} {inl[code]:+.4f}\n")
+    worst_dnl = max(dnl, key=lambda code: abs(dnl[code]))
+    worst_inl = max(inl, key=lambda code: abs(inl[code]))
+    print(f"{len(levels)} levels from {levels[0]:.6f} to {levels[-1]:.6f} V, {RAMP_PER_LSB} a nominal LSB")
+    print(f"T(1) {found[1]:.6f} V, T(255) {found[255]:.6f} V, LSB_avg {figures['lsb'] * 1e3:.5f} mV")
+    print(f"largest DNL at code {worst_dnl} ({dnl[worst_dnl]:+.4f}), largest INL at code {worst_inl}"
+          f" ({inl[worst_inl]:+.4f})")
+    for name in ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "reversed"):
+        value = figures[name]
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="work folder (default: a temporary one)")
@@ -258,7 +299,8 @@ def main(argv=None):
     commands.add_parser("ideal", parents=[common],
                         help="SNDR with ideal halves, and with both gains at 1.85 and 2.15")
     for name, text in (("sine", "mid-scale, amplitude and SNDR of a near-full-scale sine"),
-                       ("staircase", "codes of the 32-step staircase")):
+                       ("staircase", "codes of the 32-step staircase"),
+                       ("ramp", "DNL and INL from every code transition on a fine ramp")):
         commands.add_parser(name, parents=[common], help=text).add_argument("params", help="parameter file")
     args = parser.parse_args(argv)
 
@@ -272,9 +314,11 @@ def main(argv=None):
                 command_ideal(model, work)
             elif args.command == "sine":
                 command_sine(model, params)
+            elif args.command == "ramp":
+                command_ramp(model, params, work)
             else:
                 command_staircase(model, params, work)
-    except (ModelError, sndr.SndrError) as error:
+    except (ModelError, sndr.SndrError, transitions.TransitionError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the input sources of the convert, residue and ready benches as ngspice PWL cards.
+"""Writes the input sources of the convert, edges, residue and ready benches as ngspice PWL cards.
 
 Times and levels stay expressions of the decks' parameters (tc, tcf, tcs, tfirst, vdd, vrefp, vrefn,
 vcm), so one card serves both ranges and every corner. Input edges take 2 ns, clock edges 1 ns.
@@ -18,6 +18,18 @@ READY_SEGMENTS = ("tcf", "tcs", "tcf")
 READY_CONVERSIONS = 3
 # power-up run: conversions from the release of reset at the end of the supply ramp
 POWER_CONVERSIONS = 8
+# edges run: the two major transitions, where the first decision changes (code 96, input at VCM - VR/4)
+# and (code 160, VCM + VR/4); levels from code - 1.5 to code + 1.5 LSB in 0.5 LSB steps cross both
+# transitions of each code, whose ideal levels (code - 0.25 and code + 0.75 LSB) fall midway between two
+EDGE_CODES = (96, 160)
+EDGE_STEP_LSB = 0.5
+EDGE_SPAN_LSB = 1.5
+
+
+def edge_levels():
+    """Input levels of the edges run in LSB above vrefn, in the order converted."""
+    count = int(round(2 * EDGE_SPAN_LSB / EDGE_STEP_LSB)) + 1
+    return [code - EDGE_SPAN_LSB + EDGE_STEP_LSB * index for code in EDGE_CODES for index in range(count)]
 
 
 def pwl(name, points):
@@ -25,15 +37,26 @@ def pwl(name, points):
     return f"{name} {name}_src 0 pwl(\n{body})\n"
 
 
-def staircase():
-    """VIN_k = vrefn + (8k + 4.25) LSB, the centre of code 8k + 4. Each step moves when SAMPLE rises
-    in the conversion of the step before (the middle of its phase 2), one conversion a step."""
-    points = [("0", "{vrefn+4.25*lsb}")]
-    for step in range(1, STEPS):
+def conversion_levels(name, levels):
+    """One conversion a level (in LSB above vrefn): each level moves to the next when SAMPLE rises in
+    its conversion (the middle of its phase 2)."""
+    points = [("0", f"{{vrefn+{levels[0]}*lsb}}")]
+    for step in range(1, len(levels)):
         start = f"tfirst+{8 * (step - 1)}*tc+1.5*tc"
-        points += [(f"{{{start}}}", f"{{vrefn+{8 * (step - 1) + 4.25}*lsb}}"),
-                   (f"{{{start}+{EDGE}}}", f"{{vrefn+{8 * step + 4.25}*lsb}}")]
-    return pwl("vstair", points)
+        points += [(f"{{{start}}}", f"{{vrefn+{levels[step - 1]}*lsb}}"),
+                   (f"{{{start}+{EDGE}}}", f"{{vrefn+{levels[step]}*lsb}}")]
+    return pwl(name, points)
+
+
+def staircase():
+    """VIN_k = vrefn + (8k + 4.25) LSB, the centre of code 8k + 4, one conversion a step."""
+    return conversion_levels("vstair", [8 * step + 4.25 for step in range(STEPS)])
+
+
+def edges():
+    """The levels of edge_levels(), one conversion each; nconv sets the deck's stop time."""
+    levels = edge_levels()
+    return f".param nconv={len(levels)}\n" + conversion_levels("vedges", levels)
 
 
 def residue():
@@ -98,7 +121,7 @@ def power():
 
 
 def main(argv):
-    cards = {"staircase": staircase, "residue": residue, "ready": ready, "power": power}
+    cards = {"staircase": staircase, "edges": edges, "residue": residue, "ready": ready, "power": power}
     if len(argv) != 3 or argv[1] not in cards:
         print(f"usage: stimulus.py {{{'|'.join(cards)}}} OUTPUT", file=sys.stderr)
         return 2

@@ -39,7 +39,7 @@ bench of signoff/adc.toml, with each drawn device's fingers merged back into one
 
 Figures from the schematic, with the co-simulated sequencer where the converter is whole, taken from
 the `make check` run of a clean clone of this change (convert, residue, stress, ready) and from
-`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of it (loop, switch, bias), except the
+`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of it (loop, switch, bias, edges), except the
 drawn half's rows, which come from `signoff run signoff/half.toml` on the extracted half. A blank cell was not
 run here; `make check` runs every row at every corner, and its table is
 `build/signoff/adc/spec/table.md`. Limits are the specification's; the project's own rows are
@@ -49,6 +49,8 @@ marked "own".
 |---|---|---|---|---|---|
 | staircase steps off the endpoint fit, fast range, first code judged | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0.94 LSB) | convert |
 | staircase steps off the endpoint fit, slow range | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0 LSB) | convert |
+| DNL of codes 96 and 160 from their transitions, 0.5 LSB steps, read to +-0.5 LSB, fast range (own, no limit) | | 0 and -0.5 LSB | | | edges |
+| transitions into codes 96 and 160, ideal 95.75 and 159.75 LSB, read to +-0.25 LSB (own) | | 96.25 and 160.25 LSB | | | edges |
 | power, fast range | <= 3500 uW | 241 uW | | | convert |
 | power, slow range (stretch) | <= 600 uW | | 42 uW | | convert |
 | residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.105 % | | | residue |
@@ -65,6 +67,34 @@ marked "own".
 | drawn half: settling, span change 125 to 500 ns, extracted (own) | <= 0.15 % FS | 0.034 % | 0.027 % | 0.006 % | half: settle |
 | drawn half: sum to vo and vf, extracted (own) | <= 0.3 fF | 0.145 fF | | | half: couplings |
 | drawn half: sum to the D lines, extracted (own) | <= 0.02 fF | 0.000 fF | | | half: couplings |
+
+### Linearity from code transitions
+
+The staircase reads one code a step, so its INL comes in whole codes: at ff_hot in the fast range
+the converter's own offset of about half an LSB puts the levels on code edges, codes toggle between
+8k + 4 and 8k + 5, and the endpoint fit reads 0.94 LSB with no sign of nonlinearity. The datasheet
+therefore also gives DNL and INL from code transitions T(c), the input at which the code first
+reaches c going up (tools/transitions.py; the ideal transfer has T(c) = vrefn + (c - 0.25) LSB):
+
+- **Transistor runs across the two major transitions** (edges bench, `signoff sim signoff/adc.toml
+  edges --corner CORNER --at fast=1`): the convert bench's circuit (co-simulated sequencer, extracted
+  half in both halves, 10 us settled reset) converts 14 levels, 0.5 LSB apart from 94.5 to 97.5 and
+  from 158.5 to 161.5 LSB above vrefn, across the first decision's thresholds (vcm -+ VR/4, at 96 and
+  160 LSB, in the middle of codes 96 and 160). Each transition is read midway between two levels,
+  to +-0.25 LSB, and each width to +-0.5 LSB, in LSB of the nominal references. A threshold more
+  than about 1.5 LSB (3 mV) from its nominal level would move the step out of the window: the
+  extracted comparator's offset is 1.27 mV at tt. One run takes 9.2 min of one thread at tt (the
+  staircase about 22 min). Run at tt only so far: codes 94 94 95 95 96 96 97 and 158 158 159 159
+  160 161 161: T(96), T(97) and T(160) sit 0.25 to 0.75 LSB above their ideal levels (an offset of
+  the order that the staircase meets at ff_hot), T(161) within 0.25 LSB of its own; code 96 is 0.5
+  to 1.5 LSB wide and code 160, where the upper threshold falls, 0 to 1 LSB wide. Finer steps would
+  tell whether code 160 is narrow; ss_cold and ff_hot are not run yet.
+- **The model's long ramp** (`python3 tools/model.py ramp PARAMS`): every transition T(1) to T(255)
+  on a ramp of 1/64 LSB steps over the whole transfer, DNL and INL against the endpoint fit, missing
+  codes and reversals, and a table of every transition. With ideal halves
+  (tests/cases/model_ideal.txt): 16,514 levels, DNL and INL 0.0000 LSB, no missing code, no
+  reversal, in 1.6 s. The model's parameters at each corner come from block runs not built yet
+  (signoff/pending, model rows), so no corner has been run through the model.
 
 The MDAC's signal switches (input mux, bottom-plate sampling, Cf to vf) are bootstrapped NMOS, and
 its summing-node and reference switches transmission gates. The specification names transmission
@@ -128,11 +158,11 @@ follows the output stage while they do.
 | xschem/ | leaf schematics (opamp, mdac, comparator, halfbias, clkgen, biasgen, ladder) and the half |
 | spice/ | the hand-written top (adc.spice) and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| model/ | the real-number model: one half (half.sv), the converter around the sequencer RTL (adc_model.sv) and its testbench, run by tools/model.py (ideal, sine, staircase) |
+| model/ | the real-number model: one half (half.sv), the converter around the sequencer RTL (adc_model.sv) and its testbench, run by tools/model.py (ideal, sine, staircase, ramp) |
 | benches/ | ngspice decks of every row, and the sequencer's Icarus benches (seq_bench.sv with the model, seq_reset.sv) |
 | flow/ | the sequencer's ORFS configuration (config.mk, constraint.sdc at 8 MHz with a 5% derate, tracks and routing adjustment) and sta.tcl, the timing, power and area of the routed design at each corner; `make seq-flow` (tools/seqflow.py) runs it |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tools/ | measurement scripts (staircase fit, code transitions of the edges bench and of the model's ramp, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |

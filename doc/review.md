@@ -22,7 +22,7 @@ and of the issue before this one were on the schematic, and say so.
 | DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.53 V worst seen at ff_hot, 1 us ramp); crossings |
 | DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row (0.036 % tt, 0.139 % ss_cold, 0.040 % ff_hot; 0.046 % at ss with bcs passives) |
 | DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
-| DR15 | staircase INL quantised to whole codes | transition INL and DNL in the datasheet | not yet: the datasheet is the next issue's |
+| DR15 | staircase INL quantised to whole codes | DNL and INL from code transitions in the datasheet (README, Linearity from code transitions): transistor runs at 0.5 LSB steps across the two major transitions, and the model's ramp over every transition | edges bench at tt (codes 96 and 160: DNL 0 and -0.5 LSB, read to +-0.5 LSB); ss_cold and ff_hot not run yet. `tools/model.py ramp` with ideal halves (DNL and INL 0.0000 LSB); no corner through the model yet, its parameter runs are not built |
 | DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit of tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold, slow range, 32 of 32 steps; opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
 | DR18 | output stage under-biased after FAST rises and after power-up | not mended yet: at ff_hot the first fast conversion after FAST rises reads +2 LSB; tt and ss_cold are right | ready_switch row (wrong codes over fast, slow, fast; open at ff_hot in signoff/pending) and ready_power row (first right code after the supply ramp) at every corner |
 | DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | signoff/half.toml's couplings rows on the extracted half: sum to vo and vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF (budget 0.02 fF) |
@@ -41,6 +41,7 @@ change on 8 cores, every bench in parallel. The budget is 200 core-minutes for a
 | loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 2.4 to 6.1 min with the transient operating point, since withdrawn; the deck kept is the first landing's |
 | stress (new) | | | 5.4 to 10.9 min |
 | ready (new) | | | 7.0 to 8.1 min |
+| edges (new, 14 conversions, fast range) | | | 9.2 min at tt (one `signoff sim` run, not a whole sign-off run) |
 | whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 310 core-min, 49 min of wall time, with the new stress and ready benches; signoff/half.toml adds 5 core-min |
 
 Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
