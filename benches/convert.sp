@@ -49,8 +49,13 @@ rcm vcm0 vcm 50
 .csparam vrefp_v={vrefp}
 .csparam vrefn_v={vrefn}
 .csparam vcm_v={vcm}
+* timing.txt: the conversion of step 16 (phase 1 at tfirst + 128 tc) with a clock before it and its
+* VALID after it, for the datasheet's timing plot (tools/plots.py)
+.csparam tview={tfirst+126*tc}
+.csparam tview_end={tfirst+140*tc}
 .save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vdd) i(vrp) i(vrn) i(vcm)
++ v(clk) v(ph) v(selin) v(sample) v(dpa) v(dna) v(dpb) v(dnb) v(vin) v(xadc.voa) v(xadc.vob)
 
 * The analysis and its measures run from the control section alone: batch mode would run a .tran
 * card a second time, and evaluate .meas cards again after it.
@@ -67,5 +72,13 @@ meas tran i_refn avg i(vrn) from=$&tfirst to=$&tstop
 meas tran i_vcm avg i(vcm) from=$&tfirst to=$&tstop
 let p_uw = -(vdd_v*i_vdd + vrefp_v*i_refp + vrefn_v*i_refn + vcm_v*i_vcm)*1e6
 print p_uw
+
+* TIMING: the run's own time points over the window, in a plot of their own
+let voa = v(xadc.voa)
+let vob = v(xadc.vob)
+let cut-tstart = $&tview
+let cut-tstop = $&tview_end
+cutout vdd clk ph selin sample valid dpa dna dpb dnb vin voa vob
+wrdata timing.txt vdd clk ph selin sample valid dpa dna dpb dnb vin voa vob
 .endc
 .end

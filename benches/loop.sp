@@ -73,6 +73,9 @@ rcm vcm0 vcm 50
 * Sources change by alter, which keeps the circuit loaded; each analysis solves its own operating point.
 .control
 set noaskquit
+* loop_<level>.txt and loop_az.txt: frequency, loop gain (dB) and phase (deg), for tools/plots.py
+set wr_singlescale
+set wr_vecnames
 foreach target 0.35 0.6 0.85
   * the output moves by -rdc per ampere into the summing node; corrections take out switch leakage
   setplot const
@@ -109,6 +112,7 @@ foreach target 0.35 0.6 0.85
     let tloop = (tv*ti - 1)/(tv + ti + 2)
     let tdb = db(tloop)
     let tdeg = 180/pi*cph(tloop)
+    wrdata loop_{$target}.txt tdb tdeg
     meas ac ugf_hz when tdb=0 fall=1
     meas ac phase_ugf find tdeg when tdb=0 fall=1
     meas ac gain_1k find tdb at=1e3
@@ -138,6 +142,7 @@ let ti = -ia/(ia + 1)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tloop)
 let tdeg = 180/pi*cph(tloop)
+wrdata loop_az.txt tdb tdeg
 meas ac ugf_az_hz when tdb=0 fall=1
 meas ac phase_az find tdeg when tdb=0 fall=1
 let pm_az_deg = 180 + phase_az

@@ -69,10 +69,15 @@ def levels(table):
     return found
 
 
+def errors(cycles):
+    """Each cycle's output off the ideal residue vcm + 2 (vin - vcm) - D vr, in V."""
+    return [vo - (vcm + 2 * (vin - vcm) - d * vr) for vin, d, vo, vcm, vr in cycles]
+
+
 def judge(cycles):
     if len(cycles) < LEAST_LEVELS:
         raise TableError(f"{len(cycles)} input levels were converted; at least {LEAST_LEVELS} are needed")
-    errors = [vo - (vcm + 2 * (vin - vcm) - d * vr) for vin, d, vo, vcm, vr in cycles]
+    errors_v = errors(cycles)
     xs = [vin - vcm for vin, _, _, vcm, _ in cycles]
     ys = [vo - vcm + d * vr for _, d, vo, vcm, vr in cycles]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
@@ -81,10 +86,10 @@ def judge(cycles):
         raise TableError("every cycle sampled the same input")
     gain = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
     offset = mean_y - gain * mean_x
-    figures = {"err_pct_fs": (max(errors) - min(errors)) / 2 / FULL_SCALE * 100, "gain": gain, "offset_mv": offset * 1e3,
+    figures = {"err_pct_fs": (max(errors_v) - min(errors_v)) / 2 / FULL_SCALE * 100, "gain": gain, "offset_mv": offset * 1e3,
                "levels": len(cycles)}
     lines = [f"level {vin:.5f} V  D {d:+d}  vo {vo:.5f} V  error {error * 1e3:+8.3f} mV"
-             for (vin, d, vo, _, _), error in zip(cycles, errors)]
+             for (vin, d, vo, _, _), error in zip(cycles, errors_v)]
     return figures, lines
 
 

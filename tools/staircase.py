@@ -65,23 +65,29 @@ def codes_at_valid(rows):
     return [code for _, code in valid_codes(rows)]
 
 
-def judge(codes, steps=STEPS):
-    """Figures of the first `steps` codes: a step without a code counts as missing and bad."""
-    codes = codes[:steps]
+def endpoint_fit(codes):
+    """The endpoint fit of `codes`, one a step: the line through the first and the last."""
     if len(codes) < 2:
         raise TableError(f"only {len(codes)} conversions were read; the endpoint fit needs two")
     first, last = codes[0], codes[-1]
     span = (last - first) / (len(codes) - 1)
+    return [first + span * step for step in range(len(codes))]
+
+
+def judge(codes, steps=STEPS):
+    """Figures of the first `steps` codes: a step without a code counts as missing and bad."""
+    codes = codes[:steps]
+    fit = endpoint_fit(codes)
     inl, bad, missing, reversed_steps, lines = 0.0, 0, steps - len(codes), 0, []
     for step, code in enumerate(codes):
-        error = code - (first + span * step)
+        error = code - fit[step]
         repeated = step > 0 and code == codes[step - 1]
         below = step > 0 and code < codes[step - 1]
         inl = max(inl, abs(error))
         missing += repeated
         reversed_steps += below
         bad += abs(error) > 1 or repeated or below
-        lines.append(f"step {step:2d}  code {code:3d}  fit {first + span * step:7.2f}  error {error:+6.2f} LSB"
+        lines.append(f"step {step:2d}  code {code:3d}  fit {fit[step]:7.2f}  error {error:+6.2f} LSB"
                      + "  repeated" * repeated + "  reversed" * below)
     for step in range(len(codes), steps):
         lines.append(f"step {step:2d}  no code")

@@ -121,6 +121,16 @@ ready_switch). The op-amp's sink gates settle through their 100 kohm filter in a
 FAST changes; the nulling device's replica sits on the same filtered line, so the compensation
 follows the output stage while they do.
 
+## Plots
+
+`make plots RUN=build/signoff/adc` draws the datasheet's curves into doc/plots/ from the runs of
+`make check` (tools/plots.py; RUN may also list `signoff sim` output folders, one a bench):
+staircase codes and INL at the three corners, residue error against input, loop gain and phase at
+the three corners, a timing diagram of one conversion of the transistor run, the model's spectrum
+(`tools/model.py sine` with the model bench's parameters of tt, else with ideal halves) and the
+drawn half. Each PNG's caption names its generator and run folders, and any corner without a run.
+matplotlib is needed for this target alone; CI does not draw the plots.
+
 ## Files
 
 | folder | contents |
@@ -132,8 +142,8 @@ follows the output stage while they do.
 | benches/ | ngspice decks of every row, and the sequencer's Icarus benches (seq_bench.sv with the model, seq_reset.sv) |
 | flow/ | the sequencer's ORFS configuration (config.mk, constraint.sdc at 8 MHz with a 5% derate, tracks and routing adjustment) and sta.tcl, the timing, power and area of the routed design at each corner; `make seq-flow` (tools/seqflow.py) runs it |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the datasheet's plots, the model runner and its SNDR, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |
-| doc/ | review table, design failures, design review cases, crossings, the half's layout plot |
+| doc/ | review table, design failures, design review cases, crossings, the half's layout plot, the datasheet's plots (plots/, `make plots`) |
