@@ -29,6 +29,21 @@ class Runtimes(unittest.TestCase):
                 self.assertEqual(runtimes.main(["runtimes", root]), 0)
             self.assertIn("2.0  core-minutes", output.getvalue())
 
+    def test_command_bench_wall_time_is_listed_and_not_summed(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "spec/agree/tt/convert", 1000.0, 1600.0)
+            make_run(root, "spec/agree/tt/params/a", 1000.0, 1120.0)
+            folder = os.path.join(root, "spec/agree/tt")
+            for file, stamp in (("command.log.cmd", 990.0), ("command.log", 1605.0)):
+                open(os.path.join(folder, file), "w").close()
+                os.utime(os.path.join(folder, file), (stamp, stamp))
+            self.assertEqual(dict(runtimes.commands(root)), {"spec/agree/tt": 615.0})
+            output = io.StringIO()
+            with redirect_stdout(output):
+                self.assertEqual(runtimes.main(["runtimes", root]), 0)
+            self.assertIn("  12.0  core-minutes", output.getvalue())
+            self.assertIn("   615.0  spec/agree/tt\n", output.getvalue())
+
     def test_folder_without_runs_fails(self):
         with tempfile.TemporaryDirectory() as root:
             self.assertEqual(runtimes.main(["runtimes", root]), 1)

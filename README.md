@@ -130,7 +130,7 @@ follows the output stage while they do.
 | model/ | the real-number model: one half (half.sv), the converter around the sequencer RTL (adc_model.sv) and its testbench, run by tools/model.py (ideal, sine, staircase) |
 | benches/ | ngspice decks of every row |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tools/ | measurement scripts (staircase fit, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the model runner and its SNDR, the model's parameters measured on the extracted half and the command benches model and agree around them), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |

@@ -172,3 +172,44 @@ schematic at the corner named.
 - **A keeper on a net the netlist lacks would float unnoticed.** ngspice takes an unknown dotted
   name as a new node. tools/probes.py, the post step of the loop and bias benches, walks every
   dotted node of the deck down its cells (hierarchical or flat) and fails the run when one is missing.
+
+## Model parameters and agreement
+- **The parameter deck's level never left VCM.** ngspice pastes a braced parameter into a B-source
+  expression as bare text, so `/{2*tc}` divided by 2 and then multiplied by tc: the cycle count
+  stayed at 0 (a small deck printed (time - tfirst)/{2*tc} as 9.9e-14). Every braced value in a
+  B-source of benches/model_residue.sp is now in parentheses. A parameter named `half`, as the cell
+  is, was reported undefined; it is `meas_b`.
+- **The first residue after the rest reads 0.56 mV low** (tt, extracted: 0.59861 against 0.59917 V
+  for the same level in later cycles). Each parameter run converts one warm-up level first and
+  leaves it out.
+- **The other half's freezing sample kicks the residue.** As B's early clock falls, its
+  summing-node switch opens and its comparators fire, and voa, joined to B's plates through B's
+  mux, moves: at the 50 % point of that edge it is 1.1 mV below its value a nanosecond earlier
+  (-1.7 mV at the bottom of the kick; which of the two causes it was not separated). That kick is
+  part of the other half's own sampling error, which its own fit holds; the residue is read 1 ns
+  before the edge.
+- **Settling read against a longer amplify phase measured drift, and then the slew.** Once settled
+  the held output drifts by about 2.5 mV/us (tt, extracted), so after four phases it stood 0.9 mV
+  from its value after one: drift, not settling. The settled value is now a line fitted to the long
+  phase from 1.5 phases on. A time constant from the first times the error fell through 10 % and
+  1 % of the step then read 0.84 ns: the 0.4 V step slews at about 22 V/us, overshoots by 19 mV
+  and crosses both levels on the way. The error then creeps back from beyond the final value with a
+  time constant of 22.7 ns (0.1 % at 64 ns, 0.01 % at 116 ns). The time constant now comes from the
+  times after which the error stays below 0.1 % and 0.01 %: settle -6.8e-5 at tt, against -6.6e-5
+  read directly at the end of the phase.
+- **The co-simulated sequencer did not load in the rewritten convert deck, and ngspice went on.**
+  spice/sequencer.spice names its library as $ROOT/build/cosim/sequencer.so, which signoff fills in
+  for its own decks; through a plain .include ngspice printed "Cannot open shared library" and
+  still exited 0 (seen with a small deck). tools/agree.py includes a copy with $ROOT filled in, and
+  any "cannot", "error" or "failed" line in a run's log fails the bench.
+- **The agree bench ran three ngspice processes at once.** The transistor staircase ran beside both
+  parameter runs, one more than the two a bench may hold on this machine. tools/agree.py now has
+  tools/modelparams.py run the two halves one after the other beside the staircase (`at_once=1`);
+  the model bench still runs them side by side.
+- **The model's staircase would have sat on other levels than the transistors'.** The model's
+  runner places the staircase from the parameter file's vrefp and vrefn, which are the measured
+  pins behind the sources' 50 ohm (tt: 0.849835 and 0.350111 V), while benches/convert.sp places
+  it from the sources (0.85 and 0.35 V): 0.15 mV, 0.08 LSB apart at the top. tools/agree.py hands
+  the model a copy of the parameters with the sources' vrefp and vrefn (staircase_params.txt). It
+  also checks that the transistor run's supply is the corner's, since the deck's own `.param
+  vdd=1.2` only loses to the header's lines repeated before .end.
