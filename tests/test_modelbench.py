@@ -30,6 +30,15 @@ class ModelFigures(unittest.TestCase):
         with self.assertRaisesRegex(modelbench.ModelError, "twice"):
             modelbench.model_figures("mid_v = 0.6\namp_v = 0.25\nsndr_db = 49\nsndr_db = 50\n")
 
+    def test_ramp_figures_read(self):
+        text = "largest DNL at code 96 (-0.4100)\ndnl_max_lsb = 0.4100\ninl_max_lsb = 0.2300\nmissing_codes = 0\nreversed = 0\n"
+        figures = modelbench.model_figures(text, modelbench.RAMP_WANTED)
+        self.assertEqual(figures, {"dnl_max_lsb": 0.41, "inl_max_lsb": 0.23, "missing_codes": 0, "reversed": 0})
+
+    def test_ramp_without_missing_codes_fails(self):
+        with self.assertRaisesRegex(modelbench.ModelError, "no missing_codes"):
+            modelbench.model_figures("dnl_max_lsb = 0.41\ninl_max_lsb = 0.23\nreversed = 0\n", modelbench.RAMP_WANTED)
+
     def test_without_signoff_it_fails(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         result = subprocess.run([sys.executable, TOOL], env=env, capture_output=True, text=True)

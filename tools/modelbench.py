@@ -4,9 +4,11 @@
 In $SIGNOFF_DIR it measures both halves on transistors at the run's corner (tools/modelparams.py,
 two ngspice runs at once) into params.txt, then runs
 `python3 tools/model.py sine params.txt --dir model`, whose sine is centred on the model's own
-measured mid-scale at -0.05 dB of its own measured range (DR8). It prints the parameters, mid_v,
-amp_v and sndr_db as figures, and exits non-zero if a simulation or the model fails, or if the
-model prints no finite sndr_db.
+measured mid-scale at -0.05 dB of its own measured range (DR8), and `python3 tools/model.py ramp params.txt`, the model's transition ramp
+over every code with the same parameters (DNL and INL from code transitions, for the datasheet; no
+row holds them). It prints the parameters, mid_v, amp_v, sndr_db, dnl_max_lsb, inl_max_lsb,
+missing_codes and reversed as figures, and exits non-zero if a simulation or the model fails, or if
+the model prints any of them twice, not at all or not as a finite number.
 """
 
 import math
@@ -20,18 +22,19 @@ import modelparams
 MODEL = os.path.join("tools", "model.py")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 WANTED = ("mid_v", "amp_v", "sndr_db")
+RAMP_WANTED = ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "reversed")
 
 
 class ModelError(Exception):
     pass
 
 
-def model_figures(text):
-    """mid_v, amp_v and sndr_db from the model's output: each once, each a finite number."""
+def model_figures(text, wanted=WANTED):
+    """The wanted figures from the model's output: each once, each a finite number."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in WANTED:
+        if not match or match.group(1) not in wanted:
             continue
         name, word = match.groups()
         try:
@@ -43,21 +46,21 @@ def model_figures(text):
         if name in found:
             raise ModelError(f"the model printed {name} twice")
         found[name] = value
-    missing = [name for name in WANTED if name not in found]
+    missing = [name for name in wanted if name not in found]
     if missing:
         raise ModelError(f"the model printed no {', '.join(missing)}")
     return found
 
 
-def run_model(folder):
+def run_model(folder, command="sine", wanted=WANTED):
     params = os.path.join(folder, "params.txt")
-    result = subprocess.run([sys.executable, MODEL, "sine", params, "--dir", os.path.join(folder, "model")],
+    result = subprocess.run([sys.executable, MODEL, command, params, "--dir", os.path.join(folder, command)],
                             cwd=modelparams.ROOT, capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
+    with open(os.path.join(folder, f"model_{command}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"the model failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
-    return model_figures(result.stdout)
+        raise ModelError(f"the model's {command} failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
+    return model_figures(result.stdout, wanted)
 
 
 def main(argv):
@@ -68,6 +71,7 @@ def main(argv):
     try:
         figures = modelparams.run(folder)
         figures.update(run_model(folder))
+        figures.update(run_model(folder, "ramp", RAMP_WANTED))
     except (modelparams.ParamError, modelparams.TableError, ModelError, OSError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
