@@ -209,7 +209,14 @@ schematic at the corner named.
 - **The model's staircase would have sat on other levels than the transistors'.** The model's
   runner places the staircase from the parameter file's vrefp and vrefn, which are the measured
   pins behind the sources' 50 ohm (tt: 0.849835 and 0.350111 V), while benches/convert.sp places
-  it from the sources (0.85 and 0.35 V): 0.15 mV, 0.08 LSB apart at the top. tools/agree.py hands
+  it from the sources (0.85 and 0.35 V): 0.17 mV, 0.09 LSB apart at the top step. tools/agree.py hands
   the model a copy of the parameters with the sources' vrefp and vrefn (staircase_params.txt). It
   also checks that the transistor run's supply is the corner's, since the deck's own `.param
   vdd=1.2` only loses to the header's lines repeated before .end.
+- **The transistor staircase stops at ss_cold, fast range, with the extracted half.** In the agree
+  bench the convert deck stopped at 20.3284 us of 42.7 us with a 6.25e-21 s step ("cause
+  unrecorded"), and the bench failed, as it must. `signoff sim signoff/adc.toml convert --corner
+  ss_cold --at fast=1`, the sign-off's own run of the same deck, stopped at the same time with the
+  same step, so the rewrite of the deck is not the cause; the 1 ps minbreak that closed the 21.8 us
+  stop above does not close this one. Not fixed here: model_agree stays open at ss_cold, and the
+  convert rows at ss_cold, fast range, have no figure until the deck runs through.
