@@ -9,7 +9,8 @@
 .param trst={(nrst+0.25)*tc}
 .param tfirst={(nrst+2.5)*tc}
 .param tstop={tfirst+259*tc}
-.param tstep={tc/25}
+* step limit tc/30: with tc/25 the fast range at ss_cold stopped at 20.33 us ("timestep too small", doc/failures.md)
+.param tstep={tc/30}
 .include ../spice/adc.spice
 .include ../spice/sequencer.spice
 .include ../build/benches/staircase.spice

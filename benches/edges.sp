@@ -7,7 +7,8 @@
 .param nrst={fast > 0.5 ? 80 : 20}
 .param trst={(nrst+0.25)*tc}
 .param tfirst={(nrst+2.5)*tc}
-.param tstep={tc/25}
+* step limit tc/30, as the convert deck, whose fast range at ss_cold stopped at 20.33 us with tc/25 (doc/failures.md)
+.param tstep={tc/30}
 * the stimulus sets nconv, the number of conversions (tools/stimulus.py, edge_levels): one a level,
 * 0.5 LSB apart from 94.5 to 97.5 LSB and from 158.5 to 161.5 LSB above vrefn; the last VALID comes
 * one clock after the last phase 8. One run at tt takes about 9 min of one thread (the staircase 22).

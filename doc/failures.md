@@ -226,5 +226,13 @@ schematic at the corner named.
   unrecorded"), and the bench failed, as it must. `signoff sim signoff/adc.toml convert --corner
   ss_cold --at fast=1`, the sign-off's own run of the same deck, stopped at the same time with the
   same step, so the rewrite of the deck is not the cause; the 1 ps minbreak that closed the 21.8 us
-  stop above does not close this one. Not fixed here: model_agree stays open at ss_cold, and the
-  convert rows at ss_cold, fast range, have no figure until the deck runs through.
+  stop above does not close this one. Probes of the run that stops (ph, the four clocks, the
+  decisions, voa, vob, both summing nodes, vin) show it 16 ns after the rising clock edge that
+  starts a phase 1: A's mux and sampling switches have just closed (vin kicked down 43 mV through
+  its 1 kohm and back), A's op-amp rises through 0.76 V towards VX in unity gain and B slews in its
+  spare amplification; no node is at a rail and nothing digital moves there, so the cause was not
+  found in the circuit. Attempts on copies of the sign-off's deck, each from the start:
+  (1) minbreak 10 ps instead of 1 ps: the same stop at the same time; (2) the step limit tc/30
+  (4.17 ns) instead of tc/25 (5 ns): runs through, 32 of 32 steps on their code, INL 0.968 LSB;
+  (3) reltol 5e-4 and (4) reltol 1e-4 (the header's own) instead of 1e-3: both past the stop,
+  and slower. The convert and edges decks take tc/30.

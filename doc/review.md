@@ -15,7 +15,7 @@ and of the issue before this one were on the schematic, and say so.
 | DR5 | the .ac loop bench had no DC path at the summing node | 1 Gohm from vfa to suma and a current that sets voa at 0.35, 0.6 and 0.85 V; pm_deg is the worst | loop prints vo_v and vo_err_mv at the three levels; the row loop_vo_error holds vo_err_mv to 20 mV |
 | DR6 | bias currents read with the op-amps open loop | currents taken from a transient with the op-amps in unity gain (their sampling state) | bias bench: each current's err_pct and range_ratio, and each op-amp's output voltage |
 | DR7 | a 40 kohm ladder droops 0.6 mV through the 50 ohm reference sources | ladder of 8 x 20 kohm rppd; residue takes VCM and VR at the macro's pins | residue bench (VCM, VREFP, VREFN read at the pins in the same run); budget table below |
-| DR8 | the model's SNDR bound by offset through clipping | stimulus centred on the converter's measured mid-scale at -0.05 dB of its measured range | not yet: the model is a later part (pending rows model_*) |
+| DR8 | the model's SNDR bound by offset through clipping | stimulus centred on the converter's measured mid-scale at -0.05 dB of its measured range | tools/model.py sine finds the model's own mid-scale and range by a ramp in the same run (tests/test_model.py checks the centre, 0.25 LSB below VCM, and the -0.05 dB amplitude on ideal halves); model bench at every corner on parameters measured on the extracted half (model_sndr rows), model_ideal with ideal halves and gains of 1.85 and 2.15 |
 | DR9 | staircase levels 0.25 LSB from a code edge | levels at 0.35 V + (8k + 4.25) LSB, the centre of code 8k + 4 | tools/stimulus.py writes the staircase; convert prints each step's code and its error from the endpoint fit |
 | DR10 | run-time caps over budget | time each bench; faults only on short benches (clkgen, loop); long decks start from a settled reset | tools/runtimes.py prints every run's time after `make check`; the measured table below: residue within its budget, convert still over it |
 | DR11 | the crossings are never run | `make crossings` at three crossings (mk/crossings.toml) | doc/crossings.md, written by tools/crossings.py from every block bench, stress and residue at the three crossings |
