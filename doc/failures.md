@@ -235,5 +235,6 @@ schematic at the corner named.
   (1) minbreak 10 ps instead of 1 ps: the same stop at the same time; (2) the step limit tc/30
   (4.17 ns) instead of tc/25 (5 ns): runs through, 32 of 32 steps on their code, INL 0.968 LSB;
   (3) reltol 1e-4 (the header's own) instead of 1e-3: past the stop time without stopping, and
-  ended unfinished after 39 min, against about 25 min for (2); (4) reltol 5e-4: past the stop time.
+  ended unfinished after 39 min, against about 25 min for (2); (4) reltol 5e-4: runs through with
+  the same INL, in 32 min beside (2) on the same machine.
   The convert and edges decks take tc/30.
