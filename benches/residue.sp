@@ -14,8 +14,10 @@ xbph ph phin vdd 0 sg13g2_buf_2
 vsel sel0 0 {vdd}
 rsel sel0 selin_in 50
 xbsel selin selin_in vdd 0 sg13g2_buf_2
-* both op-amps rest in unity gain until a clock before the first phase 1, as after a reset
-vrest rest0 0 pwl(0 {vdd} {tfirst-tc} {vdd} {tfirst-tc+1n} 0)
+* both op-amps rest in unity gain until a clock before the first phase 1, as after a reset; a 2 ns
+* edge, which the kit buffer sharpens: with 1 ns mismatch sample 3 stopped 0.3 ns into it at tt
+* ("timestep too small" at xclk.phb, doc/failures.md)
+vrest rest0 0 pwl(0 {vdd} {tfirst-tc} {vdd} {tfirst-tc+2n} 0)
 rrest rest0 rest_in 50
 xbrest rest rest_in vdd 0 sg13g2_buf_2
 

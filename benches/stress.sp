@@ -46,7 +46,9 @@ rcm vcm0 vcm 50
 * the operating point at 0 V supply holds nodes only by charge, as in the convert bench
 .option reltol=1e-3 rshunt=1e10 minbreak=1e-12
 .csparam tstop={tstop}
-.csparam tstep={tc/25}
+* step limit tc/30, as the convert deck: with tc/25 the 1 us ramp at ss_cold stopped at 5.95 us
+* ("timestep too small", doc/failures.md)
+.csparam tstep={tc/30}
 
 * Every node goes to the raw file: tools/stress.py reads the voltages across each MOS of half A.
 .control

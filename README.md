@@ -16,6 +16,11 @@ a common-centroid capacitor array and interdigitated pairs; it is DRC and LVS cl
 (signoff/half.toml). Both halves of the converter are simulated from that extraction in every
 bench of signoff/adc.toml, with each drawn device's fingers merged back into one
 (tools/merge_fingers.py); the clock generator, bias generator and ladder are still schematics.
+A real-number SystemVerilog model of the converter (model/) runs the sequencer's own RTL between
+two model halves whose gain, offset, thresholds and settling are measured on the extracted half at
+each corner in the same sign-off run; it gives the SNDR and the transition linearity, and matches
+the transistors' codes on the staircase. The sequencer closes timing through the kit's stock
+OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 

@@ -238,3 +238,12 @@ schematic at the corner named.
   ended unfinished after 39 min, against about 25 min for (2); (4) reltol 5e-4: runs through with
   the same INL, in 32 min beside (2) on the same machine.
   The convert and edges decks take tc/30.
+- **Two more stops of the same kind in the sign-off run on the extracted half.** (a) Residue,
+  mismatch sample 3 at tt: "timestep too small" at 125.3 ns, trouble at xclk.phb, 0.3 ns into the
+  1 ns edge on which the deck releases REST. Minbreak 1 ps, the step limit tc/30 and both together
+  stopped at the same time; releasing REST half a phase later, or with a 2 ns edge (which the kit
+  buffer sharpens), ran through (0.074 and 0.098 % of full scale). The deck takes the 2 ns edge;
+  all ten samples and the three corners then run (worst 0.153 %, sample 8, as before).
+  (b) Stress, 1 us ramp at ss_cold: stopped at 5.95 us, "cause unrecorded". The step limit tc/30
+  ran through (largest |Vgs| 1.33 V, ready 2.32 us); reltol 1e-4 in place of the deck's 1e-3 passed
+  the stop time and had not finished when tc/30 had. The deck takes tc/30.
