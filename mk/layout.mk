@@ -22,8 +22,4 @@ build/layout/%.done: layout/%.tcl layout/devices.tcl
 	test -f build/layout/$*/$*.mag
 	touch $@
 
-# the layout plot of the datasheet, from the GDS that signoff writes of the drawn half (not part of all)
-.PHONY: layout-png
-layout-png: build/layout/half.done
-	signoff extract signoff/half.toml half
-	python3 tools/layout_png.py build/extracted/half.gds doc/half_layout.png 900
+# the layout plot of the datasheet is drawn with the other plots: make plots (mk/plots.mk)

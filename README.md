@@ -18,8 +18,9 @@ bench of signoff/adc.toml, with each drawn device's fingers merged back into one
 (tools/merge_fingers.py); the clock generator, bias generator and ladder are still schematics.
 A real-number SystemVerilog model of the converter (model/) runs the sequencer's own RTL between
 two model halves whose gain, offset, thresholds and settling are measured on the extracted half at
-each corner in the same sign-off run; it gives the SNDR and the transition linearity, and matches
-the transistors' codes on the staircase. The sequencer closes timing through the kit's stock
+each corner in the same sign-off run; it gives the SNDR and the transition linearity, and its
+staircase codes differ from the transistors' on one step of 32, by 1 LSB, at tt and ss_cold, and on
+none at ff_hot. The sequencer closes timing through the kit's stock
 OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -42,64 +43,43 @@ OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures from the schematic, with the co-simulated sequencer where the converter is whole, taken from
-the `make check` run of a clean clone of this change (convert, residue, stress, ready) and from
-`signoff sim signoff/adc.toml BENCH --corner CORNER` runs of it (loop, switch, bias, edges), except the
-drawn half's rows, which come from `signoff run signoff/half.toml` on the extracted half. A blank cell was not
-run here; `make check` runs every row at every corner, and its table is
-`build/signoff/adc/spec/table.md`. Limits are the specification's; the project's own rows are
-marked "own".
+Figures of the sign-off run that `.ci/run` makes (`make check`) on a clean clone of commit ce50c5b,
+with both halves of the converter simulated from the extracted half (its table is
+`build/signoff/adc/spec/table.md`; signoff labels these rows "on the schematic" because each run's
+netlist also holds the schematic clock generator, bias generator and ladder, while its cells.spice
+holds the half as "half, extracted by the project"). Limits are the specification's. Every row of
+the specification and of the project's own, with its bench, is in the datasheet,
+[doc/datasheet.md](doc/datasheet.md).
 
-| figure | limit | tt | ss_cold | ff_hot | run |
+| figure | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
-| staircase steps off the endpoint fit, fast range, first code judged | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0.94 LSB) | convert |
-| staircase steps off the endpoint fit, slow range | 0 | 0 (INL 0 LSB) | 0 (INL 0 LSB) | 0 (INL 0 LSB) | convert |
-| DNL of codes 96 and 160 from their transitions, 0.5 LSB steps, read to +-0.5 LSB, fast range (own, no limit) | | 0 and -0.5 LSB | | | edges |
-| transitions into codes 96 and 160, ideal 95.75 and 159.75 LSB, read to +-0.25 LSB (own) | | 96.25 and 160.25 LSB | | | edges |
-| power, fast range | <= 3500 uW | 241 uW | | | convert |
-| power, slow range (stretch) | <= 600 uW | | 42 uW | | convert |
-| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.105 % | | | residue |
-| residue error after one amplification, no mismatch (own) | <= 0.3 % FS | 0.038 % | 0.139 % | 0.040 % | residue |
-| op-amp loop phase margin, worst of 0.35/0.6/0.85 V, fast range | >= 55 deg | 77.5 deg | no operating point, open | 70.5 deg | loop |
-| op-amp loop phase margin, slow range | >= 55 deg | 79.4 deg | no operating point, open | | loop |
-| op-amp unity-gain phase margin (sampling state), fast range | | 61.4 deg | | 63.7 deg | loop |
-| range ratio | 3.8 to 4.2 | 3.986 to 4.000 | | | bias |
-| largest gate-source voltage of any MOS of half A, supply ramp and conversions (own) | <= 1.65 V | 1.517 V | 1.459 V | 1.533 V | stress |
-| largest drain-source voltage (own) | <= 2.0 V | 1.417 V | 1.346 V | 1.533 V | stress |
-| ready after the supply ramp (1 us, 100 us), reset released at its end (own) | <= 10 us | 2.32, 1.32 us | 2.32, 1.32 us | 2.32, 1.32 us | stress |
-| wrong codes over fast, slow and fast conversions (own) | 0 | 0 | 0 | 1 (first fast conversion after FAST rises, +2 LSB), open | ready |
-| bootstrapped mux switch against a transmission gate of its gate area | | | 0.29 to 0.37 kohm against 1.8 to 18 kohm | | switch |
-| drawn half: settling, span change 125 to 500 ns, extracted (own) | <= 0.15 % FS | 0.034 % | 0.027 % | 0.006 % | half: settle |
-| drawn half: sum to vo and vf, extracted (own) | <= 0.3 fF | 0.145 fF | | | half: couplings |
-| drawn half: sum to the D lines, extracted (own) | <= 0.02 fF | 0.000 fF | | | half: couplings |
+| staircase, fast range: steps off the fit, missing, reversed; largest distance from the endpoint fit | 0; <= 1 LSB | 0; 0.97 LSB | 0; 0.97 LSB | 0; 0 LSB | extracted, convert |
+| staircase, slow range: the same | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
+| power, fast range | <= 3500 uW at tt | 247.0 uW | 163.4 uW | 395.8 uW | extracted, convert |
+| power, slow range (stretch) | <= 600 uW at tt | 67.6 uW | 44.8 uW | 109.5 uW | extracted, convert |
+| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.153 % (sample 8) | | | extracted, residue |
+| op-amp loop phase margin, fast / slow range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 77.1 / 78.9 deg | no operating point, open | 68.3 / 81.1 deg | extracted, loop |
+| bias currents off their ratio, worst of 20 mismatch samples | <= 4 % | 2.19 % | | | schematic biasgen, bias |
+| range ratio | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.877 to 3.980 | schematic biasgen, bias |
+| reference current at 95 % after a 1 us / 100 us supply ramp | <= 2 us | 0.66 / 0 us | 0.80 / 0 us | 0.49 / 0 us | schematic biasgen, startup |
+| model SNDR, parameters measured on the extracted half at the corner | >= 46 dB (stretch 48) | 49.80 dB | 49.82 dB | 49.70 dB | model, model |
+| model against transistors on the staircase: steps that differ; largest difference | <= 2; <= 1 LSB | 1; 1 LSB | 1; 1 LSB | 0; 0 LSB | model and extracted, agree |
+| model SNDR, ideal halves; gain 1.85; gain 2.15 | 49.7 to 50.1; < 49.7; < 49.7 dB | 49.82; 31.40; 32.33 dB | | | model, model_ideal |
+| sequencer bench wrong codes; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL, seq_bench and seq_reset |
+| sequencer flow: setup, hold slack (slow and fast Liberty corners, 5 % derate); violations | >= 0 ns; 0 | 39.58, 0.129 ns; 0 | | | routed netlist, seq_flow |
+| drawn half: DRC errors, LVS | 0, match | 0, match | | | signoff/half.toml |
+| largest gate-source / gate-drain / drain-source voltage of any MOS of half A, supply ramp and three conversions (own) | <= 1.65 / 1.65 / 2.0 V | 1.45 / 1.43 / 1.41 V | 1.33 / 1.32 / 1.34 V | 1.52 / 1.49 / 1.49 V | extracted, stress |
+| ready: first right code after a 1 us / 100 us supply ramp, reset released at its end (own) | <= 10 us | 2.32 / 1.32 us | 2.32 / 1.32 us | 2.32 / 1.32 us | extracted, stress |
+| ready: wrong codes over fast, slow, fast conversions with FAST and the clock switched; longest time to a right code (own) | 0 | 0; 4.5 us | 0; 4.5 us | 0; 4.5 us | extracted, ready |
 
-### Linearity from code transitions
-
-The staircase reads one code a step, so its INL comes in whole codes: at ff_hot in the fast range
-the converter's own offset of about half an LSB puts the levels on code edges, codes toggle between
-8k + 4 and 8k + 5, and the endpoint fit reads 0.94 LSB with no sign of nonlinearity. The datasheet
-therefore also gives DNL and INL from code transitions T(c), the input at which the code first
-reaches c going up (tools/transitions.py; the ideal transfer has T(c) = vrefn + (c - 0.25) LSB):
-
-- **Transistor runs across the two major transitions** (edges bench, `signoff sim signoff/adc.toml
-  edges --corner CORNER --at fast=1`): the convert bench's circuit (co-simulated sequencer, extracted
-  half in both halves, 10 us settled reset) converts 14 levels, 0.5 LSB apart from 94.5 to 97.5 and
-  from 158.5 to 161.5 LSB above vrefn, across the first decision's thresholds (vcm -+ VR/4, at 96 and
-  160 LSB, in the middle of codes 96 and 160). Each transition is read midway between two levels,
-  to +-0.25 LSB, and each width to +-0.5 LSB, in LSB of the nominal references. A threshold more
-  than about 1.5 LSB (3 mV) from its nominal level would move the step out of the window: the
-  extracted comparator's offset is 1.27 mV at tt. One run takes 9.2 min of one thread at tt (the
-  staircase about 22 min). Run at tt only so far: codes 94 94 95 95 96 96 97 and 158 158 159 159
-  160 161 161: T(96), T(97) and T(160) sit 0.25 to 0.75 LSB above their ideal levels (an offset of
-  the order that the staircase meets at ff_hot), T(161) within 0.25 LSB of its own; code 96 is 0.5
-  to 1.5 LSB wide and code 160, where the upper threshold falls, 0 to 1 LSB wide. Finer steps would
-  tell whether code 160 is narrow; ss_cold and ff_hot are not run yet.
-- **The model's long ramp** (`python3 tools/model.py ramp PARAMS`): every transition T(1) to T(255)
-  on a ramp of 1/64 LSB steps over the whole transfer, DNL and INL against the endpoint fit, missing
-  codes and reversals, and a table of every transition. With ideal halves
-  (tests/cases/model_ideal.txt): 16,514 levels, DNL and INL 0.0000 LSB, no missing code, no
-  reversal, in 1.6 s. The model's parameters at each corner come from block runs not built yet
-  (signoff/pending, model rows), so no corner has been run through the model.
+The op-amp's loop margin at ss_cold has no figure: the loop bench finds no DC operating point of
+the half in its amplify state there (four attempts in doc/failures.md); it stands open in
+signoff/pending with the row of the loop's DC levels and the fault aimed at it. The converter's
+transient benches all run at ss_cold. The staircase INL comes in whole codes (the converter's own
+offset of about half an LSB puts some levels on code edges); the datasheet gives DNL and INL from
+code transitions too: the model's ramp over every code at each corner (largest DNL 0.13 LSB,
+INL 0.16 LSB, no missing code) and transistor runs at 0.5 LSB steps across codes 96 and 160 (edges
+bench, `signoff sim` runs).
 
 The MDAC's signal switches (input mux, bottom-plate sampling, Cf to vf) are bootstrapped NMOS, and
 its summing-node and reference switches transmission gates. The specification names transmission
@@ -111,7 +91,7 @@ ron_kohm and ron_tg_kohm). The summing node sits at VX = 0.7875 V and the refere
 
 The rows not met yet, and the parts not built yet, stand in `signoff/pending` with their figures.
 
-![The drawn half: bias branch and op-amp at the bottom, the MDAC with its capacitor array above, the two comparators at the top](doc/half_layout.png)
+![The drawn half: bias branch and op-amp at the bottom, the MDAC with its capacitor array above, the two comparators at the top](doc/plots/half_layout.png)
 
 ## Set-up
 
@@ -123,8 +103,9 @@ make check         # the tests and the whole sign-off; this is what .ci/run call
 ```
 
 The project needs ngspice 45 (with XSPICE and its vlnggen script), xschem, Magic, Netgen, KLayout
-(and its Python module), Verilator, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under
-`$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off tool. `signoff run signoff/adc.toml` holds every figure to the
+(and its Python module), Verilator, Icarus Verilog, Yosys and OpenROAD with ORFS in `$FLOW_HOME`
+(the sequencer's flow), Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk), and `signoff`, the project's sign-off tool. `signoff run signoff/adc.toml` holds every figure to the
 specification's rows at the typical, slow-cold and fast-hot corners, and `signoff run
 signoff/half.toml` checks the drawn half (DRC, LVS, extraction and its own rows); its last line is the verdict,
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -181,4 +162,4 @@ matplotlib is needed for this target alone; CI does not draw the plots.
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |
-| doc/ | review table, design failures, design review cases, crossings, the half's layout plot, the datasheet's plots (plots/, `make plots`) |
+| doc/ | the datasheet, review table, design failures, design review cases, crossings, the datasheet's plots (plots/, drawn by `make plots`) |

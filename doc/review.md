@@ -1,8 +1,9 @@
 # Review table
 
 Each serious finding of the plan's design review and of the review of the first landing, and the
-test or run that covers it now. The runs named here are `signoff sim signoff/adc.toml BENCH --corner
-CORNER`. The half is drawn (signoff/half.toml), and every bench of signoff/adc.toml simulates its
+test or run that covers it now. Figures without another name come from the sign-off run that
+`.ci/run` made on a clean clone of commit ce50c5b (the CI run); the edges runs are `signoff sim
+signoff/adc.toml edges --corner CORNER --at fast=1`. The half is drawn (signoff/half.toml), and every bench of signoff/adc.toml simulates its
 extraction in both halves (fingers merged by tools/merge_fingers.py); runs of the first landing
 and of the issue before this one were on the schematic, and say so.
 
@@ -10,8 +11,8 @@ and of the issue before this one were on the schematic, and say so.
 |---|---|---|---|
 | DR1 | SELIN and PH on the same clock edge let B's residue leak into A's sample | SELIN changes on the falling clock edge while A amplifies (high from mid phase 8 to mid phase 2) | tests/sequencer_tb.sv checks every SELIN change against PH (`make test`); convert at tt, whose B residue differs widely from VIN on most steps (32 of 32 steps on their code) |
 | DR2 | op-amp railed while its half sampled; each amplification started from a rail | op-amp in unity gain while sampling (sum joined to vf), offset stored, amplification starts from VX | loop prints pm_az_deg (unity-gain phase margin); residue prints gain and offset_mv |
-| DR3 | transmission gates near mid-rail too slow at ss_cold | no DAC switch passes a mid-rail level (D = 0 puts two Cs units on each reference); summing node at VX; signal switches are bootstrapped NMOS, sized from the switch bench | switch bench (ron_kohm, ron_smp_kohm, ron_fb_kohm at 11 levels from 0.35 to 0.85 V, tsettle_ns, every corner); convert at ss_cold in the slow range (0 bad steps); residue at ss_cold: not yet |
-| DR4 | NMOS input pair at 0.6 V leaves no tail headroom at ss_cold | op-amp inputs at VX = 0.7875 V from the ladder | loop at ss_cold (opamp_pm row, every corner); operating points in the datasheet: not yet |
+| DR3 | transmission gates near mid-rail too slow at ss_cold | no DAC switch passes a mid-rail level (D = 0 puts two Cs units on each reference); summing node at VX; signal switches are bootstrapped NMOS, sized from the switch bench | switch bench (ron_kohm, ron_smp_kohm, ron_fb_kohm at 11 levels from 0.35 to 0.85 V, tsettle_ns, every corner: at most 0.42 kohm and 8.0 ns at ss_cold); convert at ss_cold in both ranges (0 bad steps, extracted); residue_corners at ss_cold (0.163 % of full scale, extracted) |
+| DR4 | NMOS input pair at 0.6 V leaves no tail headroom at ss_cold | op-amp inputs at VX = 0.7875 V from the ladder | loop at ss_cold (opamp_pm row; no DC operating point in the amplify state there, open in signoff/pending); the op-amps' outputs in the sampling state at every corner and range (bias_opamp_a and _b rows, 0.7879 to 0.7888 V) and every transient bench at ss_cold |
 | DR5 | the .ac loop bench had no DC path at the summing node | 1 Gohm from vfa to suma and a current that sets voa at 0.35, 0.6 and 0.85 V; pm_deg is the worst | loop prints vo_v and vo_err_mv at the three levels; the row loop_vo_error holds vo_err_mv to 20 mV |
 | DR6 | bias currents read with the op-amps open loop | currents taken from a transient with the op-amps in unity gain (their sampling state) | bias bench: each current's err_pct and range_ratio, and each op-amp's output voltage |
 | DR7 | a 40 kohm ladder droops 0.6 mV through the 50 ohm reference sources | ladder of 8 x 20 kohm rppd; residue takes VCM and VR at the macro's pins | residue bench (VCM, VREFP, VREFN read at the pins in the same run); budget table below |
@@ -19,12 +20,12 @@ and of the issue before this one were on the schematic, and say so.
 | DR9 | staircase levels 0.25 LSB from a code edge | levels at 0.35 V + (8k + 4.25) LSB, the centre of code 8k + 4 | tools/stimulus.py writes the staircase; convert prints each step's code and its error from the endpoint fit |
 | DR10 | run-time caps over budget | time each bench; faults only on short benches (clkgen, loop); long decks start from a settled reset | tools/runtimes.py prints every run's time after `make check`; the measured table below: residue within its budget, convert still over it |
 | DR11 | the crossings are never run | `make crossings` at three crossings (mk/crossings.toml) | doc/crossings.md, written by tools/crossings.py from every block bench, stress and residue at the three crossings |
-| DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.53 V worst seen at ff_hot, 1 us ramp); crossings |
-| DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row (0.036 % tt, 0.139 % ss_cold, 0.040 % ff_hot; 0.046 % at ss with bcs passives) |
+| DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.52 V worst at ff_hot, 1 us ramp, CI run); crossings |
+| DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row on the extracted half (0.073 % tt, 0.163 % ss_cold, 0.074 % ff_hot, CI run of ce50c5b) |
 | DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
-| DR15 | staircase INL quantised to whole codes | DNL and INL from code transitions in the datasheet (README, Linearity from code transitions): transistor runs at 0.5 LSB steps across the two major transitions, and the model's ramp over every transition | edges bench at tt (codes 96 and 160: DNL 0 and -0.5 LSB, read to +-0.5 LSB); ss_cold and ff_hot not run yet. `tools/model.py ramp` with ideal halves (DNL and INL 0.0000 LSB); no corner through the model yet, its parameter runs are not built |
-| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit of tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold, slow range, 32 of 32 steps; opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
-| DR18 | output stage under-biased after FAST rises and after power-up | not mended yet: at ff_hot the first fast conversion after FAST rises reads +2 LSB; tt and ss_cold are right | ready_switch row (wrong codes over fast, slow, fast; open at ff_hot in signoff/pending) and ready_power row (first right code after the supply ramp) at every corner |
+| DR15 | staircase INL quantised to whole codes | DNL and INL from code transitions in the datasheet (doc/datasheet.md, Linearity): transistor runs at 0.5 LSB steps across the two major transitions, and the model's ramp over every transition with each corner's parameters | edges bench, `signoff sim` runs at the three corners (code 96 and 160 widths 0.5 to 1.5 LSB, read to +-0.5 LSB; no row, not run by `signoff run`); model bench at every corner prints the ramp's dnl_max_lsb, inl_max_lsb and missing_codes (at most 0.126 and 0.156 LSB, none missing) |
+| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit, tc/30 since the extracted half stopped the fast range at ss_cold with tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold in both ranges, 32 of 32 steps (extracted); opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
+| DR18 | output stage under-biased after FAST rises and after power-up | the nulling device's replica on the filtered sink line, so the compensation follows the output stage while its gates settle | ready_switch row (wrong codes over fast, slow, fast: 0 at every corner) and ready_power row (first right code after the supply ramp) at every corner |
 | DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | signoff/half.toml's couplings rows on the extracted half: sum to vo and vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF (budget 0.02 fF) |
 | DR20 | benches probe hierarchy that the flat extraction renames | signoff maps a schematic net name (xa.xmdac.ext_t) to the extraction's (xa.xmdac_ext_t); the bias bench reads the half through sources only (each half's supply, and a run with the outputs forced that splits sink from tail); tools/probes.py fails a run whose deck names a net that its cells lack | every bench of signoff/adc.toml on the extracted half; tests/test_probes.py (schematic and flat names, a missing net, a missing instance) |
 
@@ -33,16 +34,20 @@ and of the issue before this one were on the schematic, and say so.
 Wall minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone CI run of this
 change on 8 cores, every bench in parallel. The budget is 200 core-minutes for a whole sign-off run.
 
-| run | budget | first landing | this change |
+| run | budget | first landing | extracted half, CI run of ce50c5b |
 |---|---|---|---|
-| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 20.9 to 23.2 min (10 us reset, first code judged) |
-| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 21.7 to 24.0 min, all 32 steps at every corner |
-| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 1.9 to 2.3 min (10 levels) |
-| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 2.4 to 6.1 min with the transient operating point, since withdrawn; the deck kept is the first landing's |
-| stress (new) | | | 5.4 to 10.9 min |
-| ready (new) | | | 7.0 to 8.1 min |
-| edges (new, 14 conversions, fast range) | | | 9.2 min at tt (one `signoff sim` run, not a whole sign-off run) |
-| whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 310 core-min, 49 min of wall time, with the new stress and ready benches; signoff/half.toml adds 5 core-min |
+| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 19.0 to 22.5 min (10 us reset, first code judged, step limit tc/30) |
+| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 19.7 to 23.5 min, all 32 steps at every corner |
+| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 1.9 to 2.8 min (10 levels) |
+| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 0.8 to 2.7 min; ss_cold, slow range, stopped by signoff after 4 min with no operating point |
+| stress | | | 5.5 to 11.5 min |
+| ready | | | 6.6 to 8.0 min |
+| model (parameter runs on the extracted half, the model's sine and ramp) | 5 min | | 5.1 to 5.7 min wall, two ngspice runs at once (5.0 to 5.6 min each) |
+| agree (transistor staircase beside the parameter runs, then the model's staircase) | 12 min | | 23.8 to 26.8 min wall: its staircase is the convert deck's |
+| model fault (mdac_cf_unit_on_cs, the model bench at three corners) | | | 2.5 to 2.9 min each |
+| seq_flow (ORFS on the sequencer) | | | 2.3 min |
+| edges (14 conversions, fast range; no row, so `signoff run` leaves it out) | | | 9.2 min at tt with tc/25 on a quiet machine; 14.4 to 15.6 min with tc/30 at the three corners beside another sign-off run (`signoff sim` runs) |
+| whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 441 core-min of ngspice in signoff/adc.toml and 4 in signoff/half.toml; `.ci/run` took 60 min of wall time on 8 cores |
 
 Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
 
@@ -50,6 +55,7 @@ Same codes from the faster decks, tt, fast range (convert bench, the 32-step sta
 |---|---|---|
 | two warm-up conversions, 2 ns step limit (first landing) | 8k + 4 for k = 0 to 31 | 0 LSB |
 | 10 us reset, step limit tc/25, first code judged | 8k + 4 for k = 0 to 31 | 0 LSB |
+| 10 us reset, step limit tc/30, first code judged, extracted half (CI run) | 3, then 8k + 4 for k = 1 to 31 | 0.97 LSB |
 
 The staircase run is not faster. Counts from ngspice's statistics on a four-conversion deck at tt:
 14,201 accepted and 3,878 rejected time points, 60,756 iterations, 90% of the time in loading the
@@ -58,21 +64,23 @@ limit (2 ns against tc/25 and tc/10) moved the residue bench's points by 3%: the
 the breakpoints and rejections around each clock edge (72% of all points lie in the first 6 ns
 after a rising edge), not by the truncation error or the limit. The 10 us reset costs 5% of the
 points. Fewer residue levels (10, still crossing both thresholds from both sides) took the residue
-sample from 6.6 to about 2 min. The staircase's 12 minutes stay open; the levers left are the
+sample from 6.6 to about 2 min. With the extracted half the first step reads code 3, the
+converter's own offset (about half an LSB) against a level 0.25 LSB from a code edge; the model
+reads 4 there, the one step of the agree bench that differs at tt. The staircase's 12 minutes stay open; the levers left are the
 circuit's own edges (the sequencer's bridges and the kit buffers) and fewer devices switching at
 each edge.
 
 ## Residue budget (DR7)
 
 Terms of the residue error after one amplification, fast range, at tt; measured figures are from
-the residue bench on the schematic, estimates say so.
+the residue bench of the CI run on the extracted half, estimates say so.
 
 | term | size | note |
 |---|---|---|
 | reference droop through 50 ohm | 0.16 mV | 3.17 uA of ladder current; a gain term, taken out by reading VR at the pins |
-| finite op-amp gain (68.9 dB, beta 0.44) | 0.08 % gain, estimate | the measured interstage gain is 1.9996 |
-| capacitor mismatch (1 %/sqrt(49 um2) a unit, four units a side) | 0.1 % gain sigma, estimate | measured gains of 10 samples: 1.9988 to 1.9998 |
-| residue error, no mismatch | 0.036 % of full scale (0.139 % at ss_cold) | residue bench, tt and residue_corners |
-| residue error, 10 mismatch samples | 0.037 to 0.071 % of full scale (first landing, 36 levels) | residue_error row (limit 0.3 %) |
-| sum to vf, extracted MDAC | 0.145 fF, about -0.05 % of gain | leaf extraction (budget 0.3 fF) |
-| D lines to sum, extracted MDAC | 0.000 fF | leaf extraction (budget 0.02 fF) |
+| finite op-amp gain (loop gain 62.5 to 64.2 dB at tt, fast range, loop bench) | 0.07 % gain, estimate | the measured interstage gain is 1.99968 |
+| capacitor mismatch (1 %/sqrt(49 um2) a unit, four units a side) | 0.1 % gain sigma, estimate | measured gains of 10 samples: 1.99898 to 2.00073 |
+| residue error, no mismatch | 0.073 % of full scale (0.163 % at ss_cold, 0.074 % at ff_hot) | residue_corners |
+| residue error, 10 mismatch samples | 0.061 to 0.153 % of full scale | residue_error row (limit 0.3 %) |
+| sum to vo and vf, extracted half | 0.145 fF, about -0.05 % of gain | half: couplings (budget 0.3 fF) |
+| D lines to sum, extracted half | 0.000 fF | half: couplings (budget 0.02 fF) |
