@@ -16,15 +16,14 @@ It exits non-zero if a simulation or the model fails, or if the two give differe
 
 import os
 import re
-import subprocess
 import sys
 
+import modelbench
 import modelparams
 from staircase import STEPS, TableError, codes_at_valid, read_table
 
 ROOT = modelparams.ROOT
 CONVERT = os.path.join(ROOT, "benches", "convert.sp")
-MODEL = os.path.join("tools", "model.py")
 STEP_LINE = re.compile(r"^step\s+(\d+)\s+vin_v\s+(\S+)\s+code\s+(-?\d+)\s*$")
 
 
@@ -70,9 +69,6 @@ def convert_deck(text, header, netlist, stdcell, benches, sequencer_copy):
 def start_convert(folder):
     """Writes and starts the staircase run in `folder`; returns the process and its log handle."""
     os.makedirs(folder, exist_ok=True)
-    for name in ("codes.txt", "run.log"):
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
     sequencer = os.path.join(folder, "sequencer.spice")
     with open(os.path.join(ROOT, "spice", "sequencer.spice")) as handle:
         text = handle.read()
@@ -81,10 +77,7 @@ def start_convert(folder):
     with open(CONVERT) as handle:
         deck = convert_deck(handle.read(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             modelparams.stdcell_path(), os.path.dirname(CONVERT), sequencer)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    log = open(os.path.join(folder, "run.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    return modelparams.start(folder, deck, "codes.txt")
 
 
 def transistor_codes(path, vdd):
@@ -146,13 +139,9 @@ def model_codes(text):
 
 
 def run_model(folder, params):
-    result = subprocess.run([sys.executable, MODEL, "staircase", params, "--dir", os.path.join(folder, "model")],
-                            cwd=ROOT, capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise AgreeError(f"the model failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
-    return model_codes(result.stdout)
+    text = modelbench.model_output("staircase", params, os.path.join(folder, "model"),
+                                   os.path.join(folder, "model.log"))
+    return model_codes(text)
 
 
 # ---------------------------------------------------------------- (d) the comparison
@@ -196,7 +185,7 @@ def main(argv):
         params = staircase_params(os.path.join(folder, "params.txt"), folder, vrefp, vrefn)
         steps = run_model(folder, params)
         lines, judged = compare(codes, steps, vrefn, vrefp)
-    except (AgreeError, modelparams.ParamError, TableError, OSError) as error:
+    except (AgreeError, modelbench.ModelError, modelparams.ParamError, TableError, OSError) as error:
         if process is not None and process.poll() is None:
             process.kill()
             process.wait()

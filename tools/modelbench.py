@@ -4,9 +4,9 @@
 In $SIGNOFF_DIR it measures both halves on transistors at the run's corner (tools/modelparams.py,
 two ngspice runs at once) into params.txt, then runs
 `python3 tools/model.py sine params.txt --dir model`, whose sine is centred on the model's own
-measured mid-scale at -0.05 dB of its own measured range (DR8), and `python3 tools/model.py ramp params.txt`, the model's transition ramp
-over every code with the same parameters (DNL and INL from code transitions, for the datasheet; no
-row holds them). It prints the parameters, mid_v, amp_v, sndr_db, dnl_max_lsb, inl_max_lsb,
+measured mid-scale at -0.05 dB of its own measured range (DR8), and
+`python3 tools/model.py ramp params.txt`, the model's transition ramp over every code with the same
+parameters (DNL and INL from code transitions, for the datasheet; no row holds them). It prints the parameters, mid_v, amp_v, sndr_db, dnl_max_lsb, inl_max_lsb,
 missing_codes and reversed as figures, and exits non-zero if a simulation or the model fails, or if
 the model prints any of them twice, not at all or not as a finite number.
 """
@@ -52,15 +52,22 @@ def model_figures(text, wanted=WANTED):
     return found
 
 
-def run_model(folder, command="sine", wanted=WANTED):
-    params = os.path.join(folder, "params.txt")
-    result = subprocess.run([sys.executable, MODEL, command, params, "--dir", os.path.join(folder, command)],
+def model_output(command, params, work, log):
+    """Runs `tools/model.py COMMAND PARAMS --dir WORK`, keeps its output in LOG and returns its
+    standard output; a failed run raises ModelError. The model and agree benches both call it."""
+    result = subprocess.run([sys.executable, MODEL, command, params, "--dir", work],
                             cwd=modelparams.ROOT, capture_output=True, text=True)
-    with open(os.path.join(folder, f"model_{command}.log"), "w") as handle:
+    with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"the model's {command} failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
-    return model_figures(result.stdout, wanted)
+    return result.stdout
+
+
+def run_model(folder, command="sine", wanted=WANTED):
+    text = model_output(command, os.path.join(folder, "params.txt"), os.path.join(folder, command),
+                        os.path.join(folder, f"model_{command}.log"))
+    return model_figures(text, wanted)
 
 
 def main(argv):

@@ -100,10 +100,11 @@ def failed_run(log):
     return None
 
 
-def start(folder, deck):
-    """Starts one ngspice run (one thread, as the run's .spiceinit sets) in its own folder."""
+def start(folder, deck, table=TABLE):
+    """Starts one ngspice run (one thread, as the run's .spiceinit sets) in its own folder, with
+    its table and log of an earlier run removed; returns the process and its log handle."""
     os.makedirs(folder, exist_ok=True)
-    for name in (TABLE, "run.log"):
+    for name in (table, "run.log"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
