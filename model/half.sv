@@ -21,7 +21,7 @@ module half_model (
   real offset;  // V, residue at vs = vcm and D = 0, less vcm
   real vthh;    // V, upper threshold at vs
   real vthl;    // V, lower threshold at vs
-  real settle;  // fraction of the step from VX left at the end of the amplify phase
+  real settle;  // fraction of the step from VX left as the other half's sample freezes
   real vx;      // V, op-amp output while sampling
   real vcm;     // V, signal ground
   bit  ready = 1'b0;

@@ -189,7 +189,7 @@ class Settle(unittest.TestCase):
 
     def test_through_the_table(self):
         values, _, _ = modelparams.measure(table("b", tau=10e-9, drift=2e3), "b")
-        expected = math.exp(-(TC - LEAD - TNOV) / 10e-9)
+        expected = math.exp(-(TC - LEAD - TNOV - modelparams.READ_BEFORE) / 10e-9)
         self.assertAlmostEqual(values["settle"] / expected, 1.0, delta=0.1)
         self.assertAlmostEqual(values["gain"], 1.98, delta=0.002)
 
@@ -272,3 +272,44 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OnePole(unittest.TestCase):
+    """A one-pole half whose step settles to 1e-2 at the converter's time: the model built from the
+    measured parameters (model/half.sv in Icarus) gives the table's residue there within 1e-4 of
+    the step, which a fit to the reads plus settle applied again misses by settle x (vo - vx)."""
+
+    def test_model_output_matches_the_table(self):
+        read_time = TC - LEAD - TNOV - modelparams.READ_BEFORE
+        columns = table("a", tau=read_time / math.log(100))
+        values, pins, _ = modelparams.measure(columns, "a")
+        found, _ = modelparams.cycles(columns, "a")
+        outputs = self.half_model(values, pins[0], [cycle["level"] for cycle in found])
+        self.assertEqual(len(outputs), len(found))
+        for cycle, output in zip(found, outputs):
+            step = cycle["vo"] - values["vx"]
+            final = VCM + 1.98 * (cycle["level"] - VCM) - cycle["d"] * 0.248 + 0.0015
+            self.assertAlmostEqual((final - cycle["vo"]) / (final - values["vx"]), 1e-2, delta=1e-4)
+            self.assertLess(abs(output - cycle["vo"]), 1e-4 * abs(step))
+            # settle applied to the reads themselves misses by about 1 % of the step
+            twice = cycle["vo"] - values["settle"] * (cycle["vo"] - values["vx"])
+            self.assertGreater(abs(twice - cycle["vo"]), 5e-3 * abs(step))
+
+    def half_model(self, values, vcm, levels):
+        """vo of model/half.sv after each level is sampled (ps falls), from Icarus."""
+        root = os.path.join(os.path.dirname(__file__), "..")
+        with tempfile.TemporaryDirectory() as work:
+            bench = os.path.join(work, "one_half.sv")
+            steps = "".join(f"    vin_ext = {level:.9f}; ps = 1'b1; #10; ps = 1'b0; #0.5;"
+                            f" $display(\"vo %.9f\", vo);\n" for level in levels)
+            with open(bench, "w") as handle:
+                handle.write("`timescale 1ns / 1ps\nmodule one_half;\n  logic ps = 1'b1, selin = 1'b1, dp, dn;\n"
+                             "  real vin_ext = 0.6, vin_loop = 0.6, vo;\n  half_model dut (.*);\n  initial begin\n"
+                             f"    dut.set_params({values['gain']:.9g}, {values['dac']:.9g}, {values['offset']:.9g}, "
+                             f"{values['vthh']:.9g}, {values['vthl']:.9g}, {values['settle']:.9g}, "
+                             f"{values['vx']:.9g}, {vcm:.9g});\n    #5;\n{steps}    $finish;\n  end\nendmodule\n")
+            compiled = os.path.join(work, "one_half.vvp")
+            subprocess.run(["iverilog", "-g2012", "-s", "one_half", "-o", compiled, bench,
+                            os.path.join(root, "model", "half.sv")], check=True, timeout=60)
+            result = subprocess.run(["vvp", "-n", compiled], capture_output=True, text=True, timeout=60, check=True)
+        return [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("vo ")]

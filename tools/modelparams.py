@@ -13,18 +13,21 @@ table it takes:
 - gain, dac, offset: a least-squares fit of residue - vcm = gain (vs - vcm) - D dac + offset over
   the twelve cycles, vs the level sampled (the source before its 1 kohm, steady through the
   sampling phase), D the half's latched decision in the middle of its amplify phase, the residue
-  the half's output as the other half's sample freezes (1 ns before that half's early clock falls),
-  as the converter uses it. The levels lie near both thresholds and near both ends, so D = -1, 0 and +1 all appear.
+  the half's settled output: its output as the other half's sample freezes (1 ns before that
+  half's early clock falls), taken back along the measured settling to where it would settle,
+  vx + (read - vx) / (1 - settle). The model applies settle once, to the settled residue, so its
+  output at the converter's time is the read one. The levels lie near both thresholds and near
+  both ends, so D = -1, 0 and +1 all appear.
 - vthh, vthl: input-referred thresholds (ladder tap, comparator offset and kickback together):
   the middle of the narrowest bracket between a level decided above and one decided below. The deck
   searches each threshold from its nominal tap in steps of 16, 8, 4 and 2 mV, so the bracket is
   2 mV wide (+-1 mV).
 - vx: the half's op-amp output at the end of its sampling phases (unity gain at the VX tap).
 - settle: the last cycle (a level near the bottom, a step of about 0.4 V from VX) amplifies for
-  three phases instead of one. A line through its output from 1.5 phases on is the settled value
-  (the held output drifts slowly); the times after which the error against it stays below 0.1 %
-  and 0.01 % of the step give the time constant of the settling's tail, and the fraction left at
-  the converter's time is 0.01 % times exp(-(time from the 0.01 % point) / tau), negative where
+  three phases instead of one; it is measured before the fit. A line through its output from 1.5
+  phases on is the settled value (the held output drifts slowly); the times after which the error
+  against it stays below 0.1 % and 0.01 % of the step give the time constant of the settling's
+  tail, and the fraction left at the converter's time (where the residues are read) is 0.01 % times exp(-(time from the 0.01 % point) / tau), negative where
   the tail comes from beyond the final value. The time constant is printed too (settle_tau_a_ns);
   if the error is still above 0.01 % at the converter's time, the fraction is read there directly
   and no time constant is printed.
@@ -285,14 +288,18 @@ def measure(table, half):
     found, span = cycles(table, half)
     pins = [sum(cycle["pins"][k] for cycle in found) / len(found) for k in range(3)]
     vcm = pins[0]
-    gain, dac, offset, misfit = fit([(c["level"], c["d"], c["vo"]) for c in found], vcm)
-    vthh = threshold([(c["level"], c["d"] > 0) for c in found], f"half {half.upper()}, upper threshold")
-    vthl = threshold([(c["level"], c["d"] >= 0) for c in found], f"half {half.upper()}, lower threshold")
     vx = sum(c["vx"] for c in found) / len(found)
     last = found[-1]
     output = "voa" if half == "a" else "vob"
-    settle, tau = settle_fraction(table["time"], table[output], vx, last["freeze"], last["end"],
+    settle, tau = settle_fraction(table["time"], table[output], vx, last["freeze"], last["end"] - READ_BEFORE,
                                   last["freeze"] + 1.5 * span)
+    if not -0.5 < settle < 0.5:
+        raise TableError(f"half {half.upper()}: {settle * 100:.0f} % of the step is left at the converter's time")
+    # settled residues: the model applies settle itself, so each read is taken back along it
+    settled = [vx + (c["vo"] - vx) / (1 - settle) for c in found]
+    gain, dac, offset, misfit = fit([(c["level"], c["d"], vo) for c, vo in zip(found, settled)], vcm)
+    vthh = threshold([(c["level"], c["d"] > 0) for c in found], f"half {half.upper()}, upper threshold")
+    vthl = threshold([(c["level"], c["d"] >= 0) for c in found], f"half {half.upper()}, lower threshold")
     values = {"gain": gain, "dac": dac, "offset": offset, "vthh": vthh, "vthl": vthl, "settle": settle, "vx": vx}
     return values, pins, {"misfit": misfit, "tau": tau}
 
