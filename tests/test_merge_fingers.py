@@ -20,7 +20,7 @@ class MergeFingers(unittest.TestCase):
 
     def test_counts(self):
         out, read, kept, dummies = self.merged()
-        self.assertEqual((read, kept, dummies), (6, 3, 1))
+        self.assertEqual((read, kept, dummies), (8, 4, 1))
 
     def test_fingers_summed_either_way_round(self):
         out = self.merged()[0]
@@ -48,6 +48,22 @@ class MergeFingers(unittest.TestCase):
         self.assertIn("Cw0 a g 1.5e-16", out)
         self.assertTrue(any(line.startswith("X5 a g b vdd sg13_lv_pmos") for line in out))
         self.assertEqual(out[-1], ".ends")
+
+    def test_one_net_device_gets_both_areas(self):
+        """Drain and source on one net: the 4p of diffusion split 2p a side, never a zero area."""
+        out = self.merged()[0]
+        found = params(next(line for line in out if line.startswith("X7 ")))
+        self.assertEqual(found["ng"], "2")
+        self.assertAlmostEqual(float(found["ad"]), 2e-12)
+        self.assertAlmostEqual(float(found["as"]), 2e-12)
+        self.assertAlmostEqual(float(found["pd"]), 8e-6)
+        self.assertAlmostEqual(float(found["ps"]), 8e-6)
+
+    def test_zero_area_between_two_nets_fails(self):
+        lines = [".subckt cell a b g vss\n",
+                 "X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=0 ps=0 w=2u l=0.5u\n", ".ends\n"]
+        with self.assertRaisesRegex(merge_fingers.MergeError, "as, ps = 0"):
+            merge_fingers.merge(lines)
 
     def test_garbled_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -104,7 +104,18 @@ def is_mos(line):
 
 
 def written(group):
-    sums = group["sums"]
+    sums = dict(group["sums"])
+    # Magic gives all the diffusion of a device whose drain and source are one net (the summing
+    # node's charge-injection dummies, the comparators' kickback devices) to one side; a zero left
+    # on the other would make the kit's wrapper compute its own area, so the net's total is split
+    if group["d"] == group["s"]:
+        for one, other in (("ad", "as"), ("pd", "ps")):
+            total = sums[one] + sums[other]
+            sums[one] = sums[other] = total / 2
+    zero = [name for name in SUMMED if sums[name] <= 0]
+    if zero:
+        raise MergeError(f"{group['name']} would be written with {', '.join(zero)} = 0, which the kit's "
+                         "wrapper replaces by areas of its own")
     rest = " ".join(f"{name}={value}" for name, value in group["rest"].items() if name != "l")
     return (f"{group['name']} {group['d']} {group['g']} {group['s']} {group['b']} {group['model']}"
             f" w={sums['w']:.6g} l={group['rest']['l']} ng={group['count']}"
