@@ -49,9 +49,14 @@ bl 0 cl i = v(win)*(v(n) > 12.5 ? 1 : 0)*(v(qlo) > {vdd/2} ? 1 : -1)*v(step)*0.1
 cl cl 0 1n
 rl cl 0 1g
 
-* the half with its op-amp output on vf as at the top, 10 uA of fast-range bias, and a DC path
-* for sum (open at the top) so that the operating point exists
-ibias vdd ib 10u
+* the half with its op-amp output on vf as at the top, biased in the fast range from biasgen, and
+* a DC path for sum (open at the top) so that the operating point exists
+vfast fast0 0 {vdd}
+rfast fast0 fastpin 50
+xbg fastpin ib ibb vdd vss biasgen
+* ibb's load: the diode of half B's bias branch (halfbias), so the mirror works as in the macro
+xmbb ibx ibb vss vss sg13_lv_nmos w=16u l=12u ng=4
+xmbt ibb ibb ibx vss sg13_lv_nmos w=96u l=2u ng=4
 rdc vf sum 1g
 xhalf vin_ext vin_loop selin vf vf sum vx_tap vthh vthl vrefp vrefn ps pse pa qup qlo ib vdd vss half
 xbup dpo qup vdd vss sg13g2_buf_2

@@ -459,3 +459,35 @@ class Layout(Scratch):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RunName(unittest.TestCase):
+    """Captions name a run by its commit, never by a folder of the machine that drew it."""
+
+    def git(self, folder, *args):
+        import subprocess
+        subprocess.run(["git", "-C", folder, *args], check=True, capture_output=True)
+
+    def test_commit_and_uncommitted_changes(self):
+        with tempfile.TemporaryDirectory() as work:
+            self.git(work, "init", "-q")
+            with open(os.path.join(work, "deck.sp"), "w") as handle:
+                handle.write("* deck\n")
+            self.git(work, "add", "deck.sp")
+            self.git(work, "-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "deck")
+            run = os.path.join(work, "build", "signoff", "adc", "spec", "convert")
+            os.makedirs(run)
+            name = plots.run_name(run)
+            self.assertRegex(name, r"^the run of commit [0-9a-f]{7}$")
+            self.assertNotIn(work, name)
+            with open(os.path.join(work, "deck.sp"), "a") as handle:
+                handle.write("* changed\n")
+            self.assertTrue(plots.run_name(run).endswith("with uncommitted changes"))
+
+    def test_outside_a_checkout(self):
+        with tempfile.TemporaryDirectory() as work:
+            self.assertEqual(plots.run_name(work), "a run outside any git checkout")
+
+    def test_corners_in_their_order(self):
+        self.assertEqual(plots.corners_of({("ff_hot", "fast"): 1, ("tt", "slow"): 2}), "tt, ff_hot")
+        self.assertEqual(plots.corners_of(["ss_cold", "tt"]), "tt, ss_cold")

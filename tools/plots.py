@@ -116,10 +116,28 @@ def half_source(folder):
     return "extracted half" if any(line.startswith("* half, extracted") for line in head) else "schematic half"
 
 
-def shown(path):
-    """A path as the caption shows it: relative to the project when inside it."""
-    full = os.path.abspath(path)
-    return os.path.relpath(full, ROOT) if full.startswith(ROOT + os.sep) else full
+def run_name(path):
+    """The run that wrote `path`, as a caption names it: the commit of the checkout that holds it
+    (and whether that tree had uncommitted changes), never a folder of the machine that drew it."""
+    folder = path if os.path.isdir(path) else os.path.dirname(os.path.abspath(path))
+    try:
+        head = subprocess.run(["git", "-C", folder, "rev-parse", "--short=7", "HEAD"],
+                              capture_output=True, text=True, timeout=60)
+        if head.returncode != 0:
+            return "a run outside any git checkout"
+        changes = subprocess.run(["git", "-C", folder, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, timeout=60)
+    except OSError as error:
+        raise PlotError(f"git for the caption of {folder}: {error}") from None
+    if changes.returncode != 0:
+        raise PlotError(f"git status in {folder} failed: {changes.stderr.strip()}")
+    return f"the run of commit {head.stdout.strip()}" + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
+def corners_of(keys):
+    """The corners of a plot's runs, in the order tt, ss_cold, ff_hot."""
+    found = {key[0] if isinstance(key, tuple) else key for key in keys}
+    return ", ".join(corner for corner in CORNERS if corner in found)
 
 
 def table_end(rows):
@@ -322,7 +340,7 @@ def model_params(specs, chosen=None):
     if chosen:
         if not os.path.isfile(chosen):
             raise PlotError(f"no parameter file {chosen}")
-        return chosen, f"parameters of {shown(chosen)}"
+        return chosen, f"parameters of {os.path.basename(chosen)}, {run_name(chosen)}"
     folder = bench_folder(specs, "model")
     if folder is None:
         return None, "ideal halves: no run holds the model bench"
@@ -332,7 +350,7 @@ def model_params(specs, chosen=None):
     found = sorted(glob.glob(os.path.join(path, "params.txt")) + glob.glob(os.path.join(path, "*", "params.txt")))
     if len(found) != 1:
         raise PlotError(f"{path}: {len(found)} files params.txt, expected one")
-    return found[0], f"parameters that the model bench measured on the half at tt ({shown(found[0])})"
+    return found[0], f"parameters that the model bench measured on the half at tt in {run_name(found[0])}"
 
 
 def spectrum_dbfs(codes):
@@ -440,7 +458,7 @@ def draw_staircase(data, path):
     inl_axis.set_xlabel("step k (input at code 8k + 4.25)")
     for axis in (codes_axis, inl_axis):
         axis.grid(True, linewidth=0.3)
-    caption(fig, f"convert bench runs in {shown(folder)} ({', '.join(sources)}), codes read at VALID as "
+    caption(fig, f"convert bench of {run_name(folder)} at {corners_of(curves)} ({', '.join(sources)}), codes read at VALID as "
             "tools/staircase.py reads them; dashed lines: the 1 LSB of a bad step", notes)
     save(fig, path)
 
@@ -464,7 +482,7 @@ def draw_residue(data, path):
     axis.set_title("Residue error of half A after one amplification, tt, fast range")
     axis.legend(loc="upper left", ncol=3, fontsize=7)
     axis.grid(True, linewidth=0.3)
-    caption(fig, f"residue bench runs in {shown(folder)} ({', '.join(sources)}), levels as tools/residue.py "
+    caption(fig, f"residue bench of {run_name(folder)} at tt, fast range ({', '.join(sources)}), levels as tools/residue.py "
             "reads them, mismatch samples of fixed seeds; dashed: the 0.3 % FS limit", notes)
     save(fig, path)
 
@@ -500,7 +518,7 @@ def draw_loop(data, path):
     phase_axis.legend(loc="lower left", ncol=2)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
-    caption(fig, f"loop bench runs in {shown(folder)} ({', '.join(sources)}); PM of the three amplifying "
+    caption(fig, f"loop bench of {run_name(folder)} at {corners_of(curves)}, fast range ({', '.join(sources)}); PM of the three amplifying "
             "levels", notes)
     save(fig, path)
 
@@ -528,7 +546,7 @@ def draw_timing(data, path):
     analogue_axis.set_xlabel("time from phase 1 (ns)")
     analogue_axis.legend(loc="upper right", ncol=3)
     analogue_axis.set_xlim(times[0], times[-1])
-    caption(fig, f"convert bench run {shown(folder)} (timing.txt, codes.txt; {source}, co-simulated sequencer), "
+    caption(fig, f"convert bench of {run_name(folder)} at tt, fast range (timing.txt, codes.txt; {source}, co-simulated sequencer), "
             f"step {step} of the staircase" + (f"; the VALID in phase 2 is the code of step {step - 1}" if step else ""), [])
     save(fig, path)
 
@@ -565,7 +583,7 @@ def draw_layout(gds, path):
     axis.imshow(image)
     axis.set_axis_off()
     axis.set_title("Half (one stage of the cyclic converter) as drawn in Magic")
-    caption(fig, f"{shown(gds)}, the GDS that signoff extract writes in make all, drawn by KLayout "
+    caption(fig, f"{os.path.basename(gds)} of {run_name(gds)}, the GDS that signoff extract writes in make all, drawn by KLayout "
             "(tools/layout_png.py) with the kit's layer colours", [])
     save(fig, path, bottom=0.05)
 
