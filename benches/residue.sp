@@ -45,6 +45,11 @@ rcm vcm0 vcm 50
 .csparam tstop={tfirst+20*tc+tc}
 .csparam tstep={tc/25}
 .save v(vdd) v(ph) v(selin) v(vin) v(xadc.voa) v(dpa) v(dna) v(vcm) v(vrefp) v(vrefn)
+* bootstrapped gates (flat names of the extracted half) and their switches' inputs (tools/boost.py):
+* A's mux, sampling and Cf switches, B's sampling and Cf switches and B's loop mux (B's SELIN is low)
+.save v(xadc.ck1) v(xadc.ck2) v(xadc.vob) v(xadc.xa.vs) v(xadc.xb.vs)
+.save v(xadc.xa.xmdac_ext_g) v(xadc.xa.xmdac_smp_g) v(xadc.xa.xmdac_fb_g)
+.save v(xadc.xb.xmdac_loop_g) v(xadc.xb.xmdac_smp_g) v(xadc.xb.xmdac_fb_g)
 
 * the analysis runs from the control section alone: with a .tran card too, batch mode runs it twice
 .control
@@ -53,5 +58,17 @@ set wr_vecnames
 tran $&tstep $&tstop
 let voa = v(xadc.voa)
 wrdata residue.txt vdd ph selin vin voa dpa dna vcm vrefp vrefn
+let ck1 = v(xadc.ck1)
+let ck2 = v(xadc.ck2)
+let vob = v(xadc.vob)
+let vsa = v(xadc.xa.vs)
+let vsb = v(xadc.xb.vs)
+let ga_ext = v(xadc.xa.xmdac_ext_g)
+let ga_smp = v(xadc.xa.xmdac_smp_g)
+let ga_fb = v(xadc.xa.xmdac_fb_g)
+let gb_loop = v(xadc.xb.xmdac_loop_g)
+let gb_smp = v(xadc.xb.xmdac_smp_g)
+let gb_fb = v(xadc.xb.xmdac_fb_g)
+wrdata boost.txt vdd ck1 ck2 vin voa vob vsa vsb ga_ext ga_smp ga_fb gb_loop gb_smp gb_fb
 .endc
 .end

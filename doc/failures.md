@@ -41,6 +41,20 @@ schematic at the corner named.
   Half-size dummies driven the other way bring it to +0.6 to +3 mV.
 - **Half B's mux never switched.** With selin tied low, a mux closed in every phase never recharges its
   bootstrap capacitor. The mux is open while pa is high, when nothing reads vs.
+- **The Cf-to-vf bootstraps never turn on at ss with bcs passives, 1.08 V, -20 C (DR21; not mended
+  yet).** The short residue bench shows it in 3.5 min against the convert bench's 20 (extracted
+  halves, `signoff sim mk/crossings.toml residue --corner ss_bcs_cold --samples 0`, commit e82d47f
+  with the gate probes of benches/residue.sp): fb_g of both halves stays at 0.00 to 0.06 V in every
+  amplify phase (least overdrive -1.02 V in A, -1.04 V in B, tools/boost.py), voa and vob go to
+  1.06 V and the residue error reads 140.7 % of full scale. The other switches turn on there, but
+  the gates rise about 2.5 ns after the edge and sit only 0.71 to 0.78 V over their inputs
+  (smp_b 0.711 V, loop_b 0.747 V, smp_a 0.769 V, ext_a 0.782 V), against about 0.93 V on the
+  schematic (0.41 kohm on the switch bench): the extracted gate node is about a fifth of Cb
+  (Cb vdd - Cg vin over Cb + Cg fits 0.82 V at 0.355 V and 0.78 V at 0.845 V). Cause of the
+  turn-on failure as probed in DR21: XMnp_* (0.5 um) pulls p only to 0.64 V against the keeper
+  XMpp_* (0.3 um, its gate at g, kicked below ground by the phase edge) before XMnb2_* lets b go,
+  and b then charges through XMnp_*. Fix to be made: a stronger XMnp_* against a longer keeper,
+  a longer hold of b, and the edb and en tracks moved off the g track in layout/mdac.tcl.
 
 ## Comparator
 - **Kickback flipped decisions.** Once pse falls the plates float with the summing node and vs is light;
