@@ -55,6 +55,8 @@ schematic at the corner named.
   XMpp_* (0.3 um, its gate at g, kicked below ground by the phase edge) before XMnb2_* lets b go,
   and b then charges through XMnp_*. Fix to be made: a stronger XMnp_* against a longer keeper,
   a longer hold of b, and the edb and en tracks moved off the g track in layout/mdac.tcl.
+  At ss_cold the Cf gates do rise, but reach only 0.67 V (B) and 0.69 V (A) over vf, the least
+  of the six (mux and sampling gates 0.81 to 0.83 V; tt 0.90 V, ff_hot 0.96 V).
 
 ## Comparator
 - **Kickback flipped decisions.** Once pse falls the plates float with the summing node and vs is light;
