@@ -3,15 +3,15 @@
 .param tc={fast > 0.5 ? 125n : 500n}
 .param lsb={(vrefp-vrefn)/256}
 * reset is held through the ramp and released at its end, between clock edges; the third rising edge
-* after it starts phase 1 of the first of eight conversions
+* after it starts phase 1 of the first conversion
 .param tramp={tramp_us*1u}
 .param nrst={floor(tramp/tc)}
 .param trst={(nrst+0.25)*tc}
 .param tfirst={(nrst+2.5)*tc}
-.param tstop={tfirst+64*tc+2*tc}
+.include ../build/benches/power.spice
+.param tstop={tfirst+8*nconv*tc+2*tc}
 .include ../spice/adc.spice
 .include ../spice/sequencer.spice
-.include ../build/benches/power.spice
 
 xadc vin vcm vrefp vrefn ph selin rest fastpin dpa dna dpb dnb vddr 0 adc
 xseq clk rst_n dpa dna dpb dnb ph selin rest code7 code6 code5 code4 code3 code2 code1 code0 valid sample vddr 0 sequencer
@@ -29,7 +29,8 @@ rclk clk0 clk 50
 vrst rst0 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst0 rst_n 50
 
-* INPUT: near full-scale steps at the edges where SAMPLE rises (mid phase 2)
+* INPUT: near full-scale steps at the edges where SAMPLE rises (mid phase 2), then 0.1 V and 1.0 V,
+* beyond the range inside the rails, then two steps more (tools/stimulus.py, nconv conversions)
 rin vpower_src vin 1k
 
 * the end of the ramp, for tools/ready.py
@@ -54,6 +55,10 @@ rcm vcm0 vcm 50
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol from its default 7 to 1 for the whole circuit when a deck holds XSPICE
+* devices (the sequencer's bridges); xtrtol keeps the default: half the time points, same codes
+* (doc/review.md, run time)
+set xtrtol=7
 tran $&tstep $&tstop
 write stress.raw
 let vdd = v(vddr)

@@ -5,7 +5,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import ready  # noqa: E402
-from stimulus import READY_CODES  # noqa: E402
+from stimulus import READY_CODES, power_conversions  # noqa: E402
 
 VDD = 1.2
 LOW, HIGH = READY_CODES
@@ -32,7 +32,36 @@ def alternating(count):
     return [READY_CODES[index % 2] for index in range(count)]
 
 
+POWER = [code for _, code in power_conversions()]
+
+
 class Ready(unittest.TestCase):
+    def test_power_codes_hold_the_over_range_levels(self):
+        self.assertEqual(POWER, alternating(8) + [0, 255] + alternating(2))
+
+    def test_power_judges_the_over_range_codes(self):
+        figures, conversions = ready.power(table(POWER, [0.02e-6]))
+        self.assertAlmostEqual(figures["ready_us"], 0.1 - (0.02 + LATE), places=3)
+        self.assertTrue(all(right for _, _, right in conversions))
+        wrapped = POWER[:8] + [255, 255] + POWER[10:]
+        figures, conversions = ready.power(table(wrapped, [0.02e-6]))
+        self.assertEqual([right for _, _, right in conversions][8:10], [False, True])
+        self.assertAlmostEqual(figures["ready_us"], 9.1 - (0.02 + LATE), places=3)
+        low = POWER[:9] + [0] + POWER[10:]
+        self.assertAlmostEqual(ready.power(table(low, [0.02e-6]))[0]["ready_us"], 10.1 - (0.02 + LATE), places=3)
+
+    def test_power_card_holds_every_level(self):
+        import stimulus
+        card = stimulus.power()
+        self.assertIn(f".param nconv={len(POWER)}", card)
+        self.assertIn("{tfirst+56*tc+1.5*tc+2n} 0.1", card)
+        self.assertIn("{tfirst+64*tc+1.5*tc+2n} 1.0", card)
+        self.assertIn(f"{{tfirst+72*tc+1.5*tc+2n}} {{vrefn+{LOW + 0.25}*lsb}}", card)
+
+    def test_power_more_conversions_than_the_stimulus_fails(self):
+        with self.assertRaises(ready.TableError):
+            ready.power(table(POWER + [LOW], [0.02e-6]))
+
     def test_power_ready_at_first_right_code(self):
         codes = [3, 100, LOW, HIGH, LOW, HIGH]
         figures, _ = ready.power(table(codes, [0.02e-6]))
@@ -56,7 +85,7 @@ class Ready(unittest.TestCase):
         self.assertEqual(len(ready.events(rows)), 1)
 
     def test_power_never_ready(self):
-        codes = alternating(5) + [LOW + 7]
+        codes = POWER[:5] + [LOW + 7]
         self.assertEqual(ready.power(table(codes, [0.02e-6]))[0]["ready_us"], ready.NEVER_US)
 
     def test_one_lsb_is_right(self):

@@ -2,14 +2,17 @@
 """Ready time of the converter after an event, from the codes table of a ready bench.
 
 The table holds time, vdd, valid, code7..code0 and mark; an event is a crossing of mark through half
-of the full supply (the end of the supply ramp, or an edge of the range pin). The input alternates between the
-centres of the codes in stimulus.READY_CODES from the first conversion on; a code within 1 LSB of
-its level's code is right.
+of the full supply (the end of the supply ramp, or an edge of the range pin). A code within 1 LSB of
+its conversion's code is right.
 
-  ready.py power [TABLE]   ready_us: from the first event to the first right code after which every
+  ready.py power [TABLE]   the codes of stimulus.power_conversions() in turn: near full-scale steps,
+                           two levels beyond the range (codes 0 and 255), two steps more;
+                           ready_us: from the first event to the first right code after which every
                            code is right (1000 if the last code is wrong); conversions count
-                           from the first event
-  ready.py switch [TABLE]  wrong_codes: every conversion judged; ready_us: the longest time from an
+                           from the first event, and one more than the stimulus holds fails
+  ready.py switch [TABLE]  the input alternates between the centres of the codes in
+                           stimulus.READY_CODES from the first conversion on;
+                           wrong_codes: every conversion judged; ready_us: the longest time from an
                            event to the first right code of a conversion that started after it.
                            Events fall on a phase 1, so the first VALID after one still carries the
                            conversion before it, and is passed over.
@@ -19,7 +22,7 @@ import os
 import sys
 
 from staircase import CODE_BITS, TableError, read_table, valid_codes
-from stimulus import READY_CODES
+from stimulus import READY_CODES, power_conversions
 
 COLUMNS = ["time", "vdd", "valid"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)] + ["mark"]
 NEVER_US = 1000.0
@@ -36,21 +39,31 @@ def events(rows):
     return found
 
 
-def judged(rows, after=None):
+def judged(rows, expected, after=None):
     """(time, code, right) of each conversion, those after `after` alone if it is given (on a
-    ramping supply VALID can read high before the ramp ends)."""
+    ramping supply VALID can read high before the ramp ends); `expected` gives the code of each."""
     conversions = [(time, code) for time, code in valid_codes(rows) if after is None or time > after]
     if not conversions:
         raise TableError("no VALID pulse was read")
-    return [(time, code, abs(code - READY_CODES[index % 2]) <= 1)
-            for index, (time, code) in enumerate(conversions)]
+    return [(time, code, abs(code - expected(index)) <= 1) for index, (time, code) in enumerate(conversions)]
+
+
+def power_code(index):
+    codes = [code for _, code in power_conversions()]
+    if index >= len(codes):
+        raise TableError(f"conversion {index} after the ramp, the stimulus holds {len(codes)}")
+    return codes[index]
+
+
+def switch_code(index):
+    return READY_CODES[index % 2]
 
 
 def power(rows):
     marks = events(rows)
     if not marks:
         raise TableError("the table has no event on mark")
-    conversions = judged(rows, marks[0])
+    conversions = judged(rows, power_code, marks[0])
     ready = NEVER_US
     for index, (time, _, _) in enumerate(conversions):
         if all(right for _, _, right in conversions[index:]):
@@ -63,7 +76,7 @@ def switch(rows):
     marks = events(rows)
     if not marks:
         raise TableError("the table has no event on mark")
-    conversions = judged(rows)
+    conversions = judged(rows, switch_code)
     ready = 0.0
     for mark in marks:
         started = [(time, right) for time, _, right in conversions if time > mark][1:]
@@ -81,11 +94,12 @@ def main(argv):
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
     try:
         figures, conversions = modes[argv[1]](read_table(path, COLUMNS))
+        expected = power_code if argv[1] == "power" else switch_code
     except TableError as error:
         print(f"ready: {error}", file=sys.stderr)
         return 1
     for index, (time, code, right) in enumerate(conversions):
-        print(f"conversion {index:2d}  {time * 1e6:9.4f} us  code {code:3d}  expected {READY_CODES[index % 2]:3d}"
+        print(f"conversion {index:2d}  {time * 1e6:9.4f} us  code {code:3d}  expected {expected(index):3d}"
               + ("" if right else "  wrong"))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

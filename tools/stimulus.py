@@ -16,8 +16,11 @@ READY_CODES = (8, 247)
 READY_RESET = 80
 READY_SEGMENTS = ("tcf", "tcs", "tcf")
 READY_CONVERSIONS = 3
-# power-up run: conversions from the release of reset at the end of the supply ramp
-POWER_CONVERSIONS = 8
+# power-up run: conversions from the release of reset at the end of the supply ramp; eight near
+# full-scale steps (READY_CODES in turn), then two levels beyond the range inside the rails, where an
+# op-amp can rail in a later phase and the code must stay at its end, then the ready codes again
+POWER_READY = 8
+OVER_RANGE = (("0.1", 0), ("1.0", 255))
 # edges run: the two major transitions, where the first decision changes (code 96, input at VCM - VR/4)
 # and (code 160, VCM + VR/4); levels from code - 1.5 to code + 1.5 LSB in 0.5 LSB steps cross both
 # transitions of each code, whose ideal levels (code - 0.25 and code + 0.75 LSB) fall midway between two
@@ -111,13 +114,21 @@ def ready():
     return tstop + pwl("vclock", clock) + pwl("vfast", fast) + pwl("vready", vin)
 
 
+def power_conversions():
+    """(level, code it must read) of each conversion of the power-up run, in order."""
+    ready = [(ready_level(index), READY_CODES[index % 2]) for index in range(POWER_READY + 2)]
+    return ready[:POWER_READY] + [(level, code) for level, code in OVER_RANGE] + ready[:2]
+
+
 def power():
-    """Input of the power-up run: the ready levels in turn, moving at each conversion's mid phase 2."""
-    points = [("0", ready_level(0))]
-    for conversion in range(POWER_CONVERSIONS):
-        edge = f"tfirst+{8 * conversion}*tc+1.5*tc"
-        points += [(f"{{{edge}}}", ready_level(conversion)), (f"{{{edge}+{EDGE}}}", ready_level(conversion + 1))]
-    return pwl("vpower", points)
+    """Input of the power-up run: the levels of power_conversions() in turn, moving at each conversion's
+    mid phase 2; nconv sets the deck's stop time."""
+    levels = [level for level, _ in power_conversions()]
+    points = [("0", levels[0])]
+    for conversion in range(1, len(levels)):
+        edge = f"tfirst+{8 * (conversion - 1)}*tc+1.5*tc"
+        points += [(f"{{{edge}}}", levels[conversion - 1]), (f"{{{edge}+{EDGE}}}", levels[conversion])]
+    return f".param nconv={len(levels)}\n" + pwl("vpower", points)
 
 
 def main(argv):
