@@ -55,10 +55,6 @@ rcm vcm0 vcm 50
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice lowers trtol from its default 7 to 1 for the whole circuit when a deck holds XSPICE
-* devices (the sequencer's bridges); xtrtol keeps the default: half the time points, same codes
-* (doc/review.md, run time)
-set xtrtol=7
 tran $&tstep $&tstop
 write stress.raw
 let vdd = v(vddr)

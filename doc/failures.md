@@ -247,3 +247,13 @@ schematic at the corner named.
   (b) Stress, 1 us ramp at ss_cold: stopped at 5.95 us, "cause unrecorded". The step limit tc/30
   ran through (largest |Vgs| 1.33 V, ready 2.32 us); reltol 1e-4 in place of the deck's 1e-3 passed
   the stop time and had not finished when tc/30 had. The deck takes tc/30.
+- **The default trtol stopped the stress deck at tt.** ngspice lowers trtol to 1 for the whole
+  circuit when a deck holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in every
+  run's log; `.option trtol` does not reach it, which is why trtol 20 and 50 moved no count before),
+  and `set xtrtol=7` keeps the default of a plain deck. On the convert deck cut to three conversions
+  (tt, fast range, extracted half, `rusage all`) it took 9338 accepted and 2900 rejected points
+  (221 s) to 5190 and 1122 (139 s), 296 to 148 points a phase, same codes, p_uw 246.28 against
+  246.17 uW. The stress deck with it (1 us ramp, tt) stopped at 6.06 us with a 5.2e-21 s step
+  ("cause unrecorded"), in its fifth conversion, before the over-range levels. The stress, ready
+  and edges decks keep ngspice's trtol of 1; the convert deck takes xtrtol=7, judged on the whole
+  staircase at tt (doc/review.md) and not yet at ss_cold, where the convert deck stopped before.

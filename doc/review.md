@@ -70,6 +70,24 @@ reads 4 there, the one step of the agree bench that differs at tt. The staircase
 circuit's own edges (the sequencer's bridges and the kit buffers) and fewer devices switching at
 each edge.
 
+ngspice forces trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A'
+devices"; `.option trtol` does not reach it, which is why trtol 20 and 50 moved nothing above);
+`set xtrtol=7` keeps the default of a plain deck. Counts (tt, fast range, extracted half, one thread,
+commit 5169bcc's decks, beside other runs on the machine):
+
+| deck | accepted / rejected points | time | codes; INL; p_uw |
+|---|---|---|---|
+| three conversions cut from convert.sp, 20-clock reset, trtol 1 (`rusage all`) | 9338 / 2900 (296 a phase) | 221 s | 3 12 20; ; 246.28 uW |
+| the same, xtrtol 7 | 5190 / 1122 (148 a phase) | 139 s | 3 12 20; ; 246.17 uW |
+| convert, 32 steps (`signoff sim`), trtol 1 | 78,840 accepted | 30.0 min | 3, then 8k + 4; 0.9677 LSB; 246.96 uW |
+| convert, 32 steps (`signoff sim`), xtrtol 7 | 41,467 accepted | 18.0 min | every step's code the same; 0.9677 LSB; 246.87 uW |
+
+Of a phase's points at trtol 1, 210 of 296 lie in the 6 ns after the rising clock edge, at 8 to 20 ps
+steps set by the truncation error through the clock generator's edges and the latches; the step
+limit sets those of the quiet rest of the phase, and the clock source's and bridges' breakpoints
+about 30. The stress deck stopped with xtrtol 7 (doc/failures.md), so only the convert deck (and
+the agree bench through it) takes it; ss_cold is not yet run with it.
+
 ## Residue budget (DR7)
 
 Terms of the residue error after one amplification, fast range, at tt; measured figures are from
