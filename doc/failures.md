@@ -257,3 +257,10 @@ schematic at the corner named.
   ("cause unrecorded"), in its fifth conversion, before the over-range levels. The stress, ready
   and edges decks keep ngspice's trtol of 1; the convert deck takes xtrtol=7, judged on the whole
   staircase at tt (doc/review.md) and not yet at ss_cold, where the convert deck stopped before.
+- **An input beyond the range overstresses the Cf-to-vf switch.** The stress deck now converts
+  0.1 V and 1.0 V after its eight near full-scale steps (tools/stimulus.py). At tt, 1 us ramp,
+  extracted half (`signoff sim`, commit 8801c43's decks): largest |Vgs| 1.704 V, over the 1.65 V
+  row, at xadc.xa.x265 (the bootstrapped Cf-to-vf NMOS, gate xmdac_fb_g) at 10.94 us, while the
+  converter holds 1.0 V; |Vgd| 1.461 V, |Vds| 1.557 V; codes 0 and 255 at the two levels and the
+  right codes after them, ready 2.317 us. Cause not yet found (the bootstrap's gate rides on a vf
+  or cfb node pushed beyond the range); not fixed, other corners not run.
