@@ -63,10 +63,9 @@ rcm vcm0 vcm 50
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice lowers trtol from its default 7 to 1 for the whole circuit when a deck holds XSPICE
-* devices (the sequencer's bridges); xtrtol keeps the default: half the time points, same codes
-* (doc/review.md, run time)
-set xtrtol=7
+* ngspice lowers trtol to 1 for the whole circuit with XSPICE devices in the deck; set xtrtol=7
+* halved the time points at tt with the same codes, but stopped both ranges at ss_cold
+* (doc/failures.md), so the deck keeps trtol 1
 tran $&tstep $&tstop
 wrdata codes.txt vdd valid code7 code6 code5 code4 code3 code2 code1 code0
 

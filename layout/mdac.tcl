@@ -578,19 +578,24 @@ proc bgroup {pfx X Y en enb a la sws} {
         set x [expr {$x+1.6}]
     }
     mosn XMcas_$pfx n $x $yN 1 0.13 [list $g VDD - $enb vss] L M
-    # the slow inverters: enb -> d1 (drain right), d1 -> edb (drain left), d1 by a Metal2 jog
-    set x1 [expr {$x+1.6}] ; set x2 [expr {$x+3.2}]
-    inv XMd1_$pfx $x1 0.5 1 0.3 1 "" $d1 {}
-    hw m1 $x1 [expr {$x1-0.84}] $YS 0.2 ; pad m1 [expr {$x1-0.84}] $YS 0.3 ; pad via1 [expr {$x1-0.84}] $YS 0.2
-    col M $enb [expr {$x1-0.84}] $YS
-    inv XMd2_$pfx $x2 0.5 1 0.3 -1 "" $edb M
-    set xv [expr {$x1+0.8}]
-    hw m2 [expr {$x1+0.23}] [expr {$xv+0.11}] $YS 0.22
+    # the slow inverters: enb -> d1 (drain right), d1 -> edb (drain left), d1 by a Metal2 jog;
+    # length ld, the second inverter moved right by what the first grows
+    set ld 1.0 ; set dl [expr {$ld-0.3}]
+    set x1 [expr {$x+1.6+$dl/2.}] ; set x2 [expr {$x1+1.6+$dl}]
+    inv XMd1_$pfx $x1 0.5 1 $ld 1 "" $d1 {}
+    hw m1 $x1 [expr {$x1-0.84-$dl/2.}] $YS 0.2 ; pad m1 [expr {$x1-0.84-$dl/2.}] $YS 0.3 ; pad via1 [expr {$x1-0.84-$dl/2.}] $YS 0.2
+    col M $enb [expr {$x1-0.84-$dl/2.}] $YS
+    inv XMd2_$pfx $x2 0.5 1 $ld -1 "" $edb M
+    # the long gates' contact heads are wider than the input strip: fill their notch under the jog
+    rect m1 [expr {$x1-$ld/2.+0.02}] [expr {$YS-0.3}] $x1 $YS
+    rect m1 [expr {$x2-$ld/2.+0.02}] [expr {$YS-0.3}] $x2 $YS
+    set xv [expr {$x1+0.8+$dl/2.}]
+    hw m2 [expr {$x1+0.23+$dl/2.}] [expr {$xv+0.11}] $YS 0.22
     rect m2 [expr {$xv-0.1}] [expr {$YS-0.15}] [expr {$xv+0.13}] [expr {$YS+0.15}]
     pad via1 $xv $YS 0.2 ; pad m1 $xv $YS 0.3 ; hw m1 $xv $x2 $YS 0.2
-    rect nwell [expr {$x1-0.85}] [expr {$yP-0.31}] [expr {$x2+0.85}] [expr {$RAILV+0.9}]
+    rect nwell [expr {$x1-0.85-$dl/2.}] [expr {$yP-0.31}] [expr {$x2+0.85+$dl/2.}] [expr {$RAILV+0.9}]
     ntap [expr {$x1-0.5}] [expr {$x2+0.5}] [expr {$RAILV+0.3}]
-    set wd [expr {$x2+0.85-$X}]
+    set wd [expr {$x2+0.85+$dl/2.-$X}]
     # PMOS row on t: Mpc, Mpp, Mpt, and the well tie
     mosn XMpc_$pfx p [expr {$X+3.3}] $yP 0.5 0.13 [list vdd $g $t] U M
     mosn XMpp_$pfx p [expr {$X+4.4}] $yP 0.3 0.13 [list $p $g $t] U M
@@ -608,7 +613,7 @@ proc bgroup {pfx X Y en enb a la sws} {
     link $g [expr {$X+0.75}] {L M U}
     link $p [expr {$X+1.2}] {L M U}
     # Cb: 10 x 10 um over the devices
-    set cx [expr {$X+$wd/2.}] ; set cy [expr {$Y+7.0}]
+    set cx [expr {$X+($wd-1.5*$dl)/2.}] ; set cy [expr {$Y+7.0}]
     dev XCb_$pfx cap_cmim $cx $cy w 10 l 10
     rect m6 [expr {$cx-4.9}] [expr {$cy-4.9}] [expr {$cx+4.9}] [expr {$cy+4.9}]
     vstack [expr {$X+3.0}] $TY(L,$b) 3 5
