@@ -1,6 +1,7 @@
 * loop: phase margin of half A's flip-around loop, loaded by half B, with a Tian probe between voa and vfa
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 fast=1
-.param rdc=1e9
+* rdc: the summing node's DC path; rkeep: the bootstrap keepers (tools/loop.py settles at 1 Mohm)
+.param rdc=1e9 rkeep=1e9
 .include ../spice/adc.spice
 
 * HALVES, BIAS AND LADDER AS IN THE TOP
@@ -19,42 +20,46 @@ it 0 vfa dc 0 ac 0
 * A bootstrap capacitor holds its precharge (vdd) only by charge, which an operating point does not
 * keep: its top plate would drift to what leakage sets, and a switch that passes 0.85 V would read
 * open. A 1 Gohm keeper across each capacitor holds vdd at DC and is open at the loop's frequencies.
-vkxaext kxaext xa.xmdac.ext_b {vdd}
-rkxaext kxaext xa.xmdac.ext_t 1g
-vkxaloop kxaloop xa.xmdac.loop_b {vdd}
-rkxaloop kxaloop xa.xmdac.loop_t 1g
-vkxasmp kxasmp xa.xmdac.smp_b {vdd}
-rkxasmp kxasmp xa.xmdac.smp_t 1g
-vkxafb kxafb xa.xmdac.fb_b {vdd}
-rkxafb kxafb xa.xmdac.fb_t 1g
-vkxbext kxbext xb.xmdac.ext_b {vdd}
-rkxbext kxbext xb.xmdac.ext_t 1g
-vkxbloop kxbloop xb.xmdac.loop_b {vdd}
-rkxbloop kxbloop xb.xmdac.loop_t 1g
-vkxbsmp kxbsmp xb.xmdac.smp_b {vdd}
-rkxbsmp kxbsmp xb.xmdac.smp_t 1g
-vkxbfb kxbfb xb.xmdac.fb_b {vdd}
-rkxbfb kxbfb xb.xmdac.fb_t 1g
+vkxaext kxaext xa.xmdac.ext_b dc {vdd} pwl(0 0 1u {vdd})
+rkxaext kxaext xa.xmdac.ext_t {rkeep}
+vkxaloop kxaloop xa.xmdac.loop_b dc {vdd} pwl(0 0 1u {vdd})
+rkxaloop kxaloop xa.xmdac.loop_t {rkeep}
+vkxasmp kxasmp xa.xmdac.smp_b dc {vdd} pwl(0 0 1u {vdd})
+rkxasmp kxasmp xa.xmdac.smp_t {rkeep}
+vkxafb kxafb xa.xmdac.fb_b dc {vdd} pwl(0 0 1u {vdd})
+rkxafb kxafb xa.xmdac.fb_t {rkeep}
+vkxbext kxbext xb.xmdac.ext_b dc {vdd} pwl(0 0 1u {vdd})
+rkxbext kxbext xb.xmdac.ext_t {rkeep}
+vkxbloop kxbloop xb.xmdac.loop_b dc {vdd} pwl(0 0 1u {vdd})
+rkxbloop kxbloop xb.xmdac.loop_t {rkeep}
+vkxbsmp kxbsmp xb.xmdac.smp_b dc {vdd} pwl(0 0 1u {vdd})
+rkxbsmp kxbsmp xb.xmdac.smp_t {rkeep}
+vkxbfb kxbfb xb.xmdac.fb_b dc {vdd} pwl(0 0 1u {vdd})
+rkxbfb kxbfb xb.xmdac.fb_t {rkeep}
 
 * DC PATH OF THE AMPLIFY STATE
-* 1 Gohm from vfa to the summing node, and a current that sets voa; the summing node has no other DC path
+* rdc from vfa to the summing node, and a current that sets voa; the summing node has no other DC path
 rdc vfa suma {rdc}
 isum 0 suma dc 0
 
 * STATIC CLOCKS: ck2 high, so A amplifies and B samples; swapped, A sits in unity gain. The
 * lines come straight from 50 ohm sources, since a static clock needs no clkgen (whose
 * cross-coupled gates give the operating point a second solution to look for).
-vck1 ck1s 0 0
+* DC and AC analyses take the dc values. The settling transient of tools/loop.py (from uic) takes
+* the pwl: the supply ramps in 1 us and A samples until 3 us, so every bootstrap capacitor charges
+* while its switch is open and the switch closes on an edge, as in a conversion (closed from zero
+* at once, B's sampling bootstrap came up off at tt, fast range).
+vck1 ck1s 0 dc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 rck1 ck1s ck1 50
 rck1e ck1s ck1e 50
-vck2 ck2s 0 {vdd}
+vck2 ck2s 0 dc {vdd} pwl(0 0 3.02u 0 3.03u {vdd})
 rck2 ck2s ck2 50
 rck2e ck2s ck2e 50
-vsel sel0 0 {vdd}
+vsel sel0 0 dc {vdd} pwl(0 0 1u {vdd})
 rsel sel0 selin 50
 
 * SOURCES
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vfast fast0 0 {fast*vdd}
 rfast fast0 fastpin 50
 vin vin0 0 {vcm}
@@ -66,9 +71,15 @@ rrn vrn0 vrefn 50
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 50
 
-* Every analysis solves its own operating point; its latches make gmin stepping fail slowly first.
-.option noopiter
+* STARTING POINT
+* At ss_cold Newton's method finds no operating point from zero, nor do gmin and source stepping.
+* tools/loop.py runs this deck twice: first settled by a transient from uic (rdc and rkeep at
+* 1 Mohm), whose last node voltages it writes into loop_nodeset.spice as .nodeset lines; then as it
+* stands. The 1 pA/V shunt on every node gives the nodes that only leak a DC path.
+.include loop_nodeset.spice
+.option rshunt=1e12
 .csparam vdd_v={vdd}
+.csparam rdc_ohm={rdc}
 
 * Sources change by alter, which keeps the circuit loaded; each analysis solves its own operating point.
 .control
@@ -79,14 +90,14 @@ set wr_vecnames
 foreach target 0.35 0.6 0.85
   * the output moves by -rdc per ampere into the summing node; corrections take out switch leakage
   setplot const
-  let current = (0.7875 - $target)/1e9
+  let current = (0.7875 - $target)/rdc_ohm
   foreach pass 1 2 3
     alter isum dc = $&current
     op
     set oplot = $curplot
     setplot const
     let vo_now = {$oplot}.voa
-    let current = current + (vo_now - $target)/1e9
+    let current = current + (vo_now - $target)/rdc_ohm
   end
   let vo_v = vo_now
   let vo_err_mv = abs(vo_now - $target)*1000

@@ -1,0 +1,178 @@
+import contextlib
+import io
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import loop  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class Nodesets(unittest.TestCase):
+    def test_ic_lines_become_nodesets(self):
+        self.assertEqual(loop.nodesets(case("loop_nodes.txt"), 20e-6),
+                         ".nodeset v(voa)=0.6\n.nodeset v(xa.xmdac_loop_t)=1.08\n.nodeset v(xbias.nb)=-0.0125\n")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets(case("loop_nodes_garbled.txt"), 20e-6)
+
+    def test_value_not_finite_fails(self):
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets(case("loop_nodes_nan.txt"), 20e-6)
+
+    def test_recorded_before_the_end_fails(self):
+        # recorded at 10 us: the slow range's 20 us transient stopped early; the fast range's ends there
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets(case("loop_nodes_early.txt"), 20e-6)
+        self.assertEqual(loop.nodesets(case("loop_nodes_early.txt"), 10e-6), ".nodeset v(voa)=0.6\n")
+
+    def test_no_time_or_no_node_fails(self):
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets(".ic v(voa) = 0.6\n", 20e-6)
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets("* Recorded at simulation time: 2e-05\n", 20e-6)
+        with self.assertRaises(loop.LoopError):
+            loop.nodesets("", 20e-6)
+
+
+class Figures(unittest.TestCase):
+    def test_run2_log(self):
+        found = loop.figures(case("loop_run2.log"))
+        self.assertEqual(found["vo_err_mv"], [1.149467e-4, 4.431926e-2, 40.0])
+        self.assertEqual(found["pm_deg"], [78.537, 77.6522, 0.0])
+        self.assertEqual(found["ugf_mhz"], [18.78892, 18.55762])
+        self.assertEqual(found["pm_az_deg"], [61.5045])
+        self.assertNotIn("ugf_az_hz", found)
+
+    def test_missing_or_repeated_or_nan_fails(self):
+        text = case("loop_run2.log")
+        for broken in (text.replace("pm_az_deg = 6.1504500000e+01\n", ""),
+                       text + "pm_az_deg = 61\n",
+                       text.replace("pm_deg = 7.7652200000e+01", "pm_deg = nan"),
+                       text.replace("vo_v = 5.9995570000e-01", "vo_v = 0.6x")):
+            with self.assertRaises(loop.LoopError):
+                loop.figures(broken)
+
+
+class Bench(unittest.TestCase):
+    """tools/loop.py's main with a stand-in ngspice (tests/cases/loop_fake_ngspice.py)."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        bin_dir = os.path.join(self.folder, "bin")
+        os.makedirs(bin_dir)
+        os.symlink(os.path.join(CASES, "loop_fake_ngspice.py"), os.path.join(bin_dir, "ngspice"))
+        self.run_dir = os.path.join(self.folder, "run")
+        os.makedirs(self.run_dir)
+        self.calls = os.path.join(self.folder, "calls.txt")
+        self.saved = dict(os.environ)
+        os.environ.update({"PATH": bin_dir + os.pathsep + os.environ["PATH"], "SIGNOFF_DIR": self.run_dir,
+                           "SIGNOFF_HEADER": os.path.join(CASES, "loop_header.spice"),
+                           "SIGNOFF_NETLIST": os.path.join(CASES, "loop_cells_extracted.spice"),
+                           "SIGNOFF_FAST": "0.0", "LOOP_FAKE": "ok", "LOOP_FAKE_CALLS": self.calls})
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+        shutil.rmtree(self.folder)
+
+    def main(self, **environ):
+        os.environ.update(environ)
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            code = loop.main(["loop.py"])
+        return code, out.getvalue(), err.getvalue()
+
+    def read(self, *parts):
+        with open(os.path.join(self.run_dir, *parts)) as handle:
+            return handle.read()
+
+    def called(self):
+        if not os.path.exists(self.calls):
+            return []
+        with open(self.calls) as handle:
+            return handle.read().split()
+
+    def test_two_runs(self):
+        code, out, _ = self.main()
+        self.assertEqual(code, 0)
+        self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle"), self.run_dir])
+        self.assertIn("vo_err_mv = 40\n", out)
+        self.assertIn("pm_az_deg = 61.5045\n", out)
+        self.assertEqual(out.count("pm_deg = "), 3)
+        self.assertEqual(self.read("loop_nodeset.spice"), loop.nodesets(case("loop_nodes.txt"), 20e-6))
+        settle, measure = self.read("settle", "run.sp"), self.read("run.sp")
+        # run 1: slow range 20 us from uic, 1 Mohm after the header's parameters, no nodeset include
+        self.assertIn("tran 2n 20u uic", settle)
+        self.assertIn("wrnodev loop_nodes.txt", settle)
+        self.assertNotIn(".include loop_nodeset.spice", settle)
+        self.assertNotIn("ac dec", settle)
+        self.assertLess(settle.rindex(".param fast=0.0"), settle.index(".param rdc=1e+06 rkeep=1e+06"))
+        # run 2: the deck as it stands, the header's parameters last
+        self.assertIn(".include loop_nodeset.spice", measure)
+        self.assertNotIn("rdc=1e+06", measure)
+        self.assertNotIn("wrnodev", measure)
+        self.assertIn("ac dec", measure)
+        self.assertLess(measure.index(".param rdc=1e9 rkeep=1e9"), measure.rindex(".param vdd=1.08"))
+        self.assertTrue(measure.rstrip().endswith(".end"))
+
+    def test_fast_range_settles_10us(self):
+        self.assertEqual(self.main(SIGNOFF_FAST="1.0")[0], 0)
+        self.assertIn("tran 2n 10u uic", self.read("settle", "run.sp"))
+
+    def test_extracted_names_are_flat(self):
+        self.assertEqual(self.main()[0], 0)
+        for deck in (self.read("run.sp"), self.read("settle", "run.sp")):
+            self.assertIn("xa.xmdac_ext_t", deck)
+            self.assertIn("xb.xmdac_fb_b", deck)
+            self.assertNotIn("xa.xmdac.ext_t", deck)
+
+    def test_schematic_names_stay(self):
+        self.assertEqual(self.main(SIGNOFF_NETLIST=os.path.join(CASES, "loop_cells_schematic.spice"))[0], 0)
+        self.assertIn("xa.xmdac.ext_t", self.read("run.sp"))
+        self.assertNotIn("xa.xmdac_ext_t", self.read("run.sp"))
+
+    def test_missing_net_fails_before_ngspice(self):
+        cells = os.path.join(self.folder, "cells.spice")
+        with open(cells, "w") as handle:
+            handle.write(case("loop_cells_extracted.spice").replace("xmdac_fb_t", "xmdac_fb_q"))
+        code, _, err = self.main(SIGNOFF_NETLIST=cells)
+        self.assertEqual(code, 1)
+        self.assertIn("fb_t", err)
+        self.assertEqual(self.called(), [])
+
+    def test_failed_first_run_fails(self):
+        for mode in ("exit_1", "tran_stops", "no_nodes", "early"):
+            with self.subTest(mode=mode):
+                if os.path.exists(self.calls):
+                    os.remove(self.calls)
+                code, out, err = self.main(LOOP_FAKE=mode)
+                self.assertEqual(code, 1)
+                self.assertEqual(out, "")
+                self.assertTrue(err.startswith("loop: "))
+                self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle")])
+
+    def test_short_second_run_fails(self):
+        code, out, _ = self.main(LOOP_FAKE="short")
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+
+    def test_range_must_be_given(self):
+        del os.environ["SIGNOFF_FAST"]
+        self.assertEqual(self.main()[0], 1)
+        self.assertEqual(self.main(SIGNOFF_FAST="0.5")[0], 1)
+        self.assertEqual(self.called(), [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Command bench `loop`: benches/loop.sp in two ngspice runs at the run's corner and range.
+
+At ss_cold Newton's method finds no operating point of half A's amplify state from zero, and gmin
+and source stepping fail too (doc/failures.md, DR22). So, in $SIGNOFF_DIR:
+  1. settle/run.sp: the deck with the summing node's DC path and the bootstrap keepers at 1 Mohm
+     (rdc and rkeep), the DC current into the summing node scaled to the middle level, its own
+     control section (a transient from uic, 10 us in the fast range and 20 us in the slow one) and
+     no nodeset include; `wrnodev` writes the last time point as `.ic v(node) = value` lines;
+  2. run.sp: the deck as it stands, its include of loop_nodeset.spice filled with those lines turned
+     into `.nodeset` lines. Its control section takes the three DC levels of voa (0.35, 0.6, 0.85 V)
+     and the unity-gain state, and writes loop_<level>.txt and loop_az.txt for tools/plots.py.
+Both decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the header's .param lines again
+before .end (the deck's own defaults follow the header, and the last definition wins). The deck's
+hierarchical nets (xa.xmdac.ext_t) take the flat names of an extracted half (xa.xmdac_ext_t) where
+the cell has those; tools/probes.py then checks every one in both decks. It prints pm_deg, ugf_mhz,
+gain_db, vo_v, vo_err_mv and pm_az_deg as the second run printed them, and exits 1 if either run
+fails, the nodes file is missing or garbled, or a figure is missing, repeated or not finite.
+"""
+
+import math
+import os
+import re
+import sys
+
+import modelparams
+import probes
+from stress import StressError, read_netlist
+
+ROOT = modelparams.ROOT
+DECK = os.path.join(ROOT, "benches", "loop.sp")
+NODESET = "loop_nodeset.spice"
+NODES = "loop_nodes.txt"
+# run 1: 1 Mohm settles in microseconds where the deck's 1 Gohm would take milliseconds; its zero
+# at 0.5 MHz is never part of run 2, which has the deck's own 1 Gohm
+SETTLE_OHM = 1e6
+SETTLE_LEVEL = 0.6
+SETTLE_US = {"fast": 10, "slow": 20}
+# figures of run 2: how many values each must have (three levels; the unity-gain state once);
+# ugf_mhz and gain_db are printed only at a level whose DC point the deck met
+COUNTS = {"vo_v": 3, "vo_err_mv": 3, "pm_deg": 3, "pm_az_deg": 1}
+UP_TO = {"ugf_mhz": 3, "gain_db": 3}
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+RECORDED = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$")
+# marks of a run that stopped, looked for in every line: ngspice's stderr and stdout share the log,
+# and a device's warning can run into the same line (modelparams.failed_run skips warning lines)
+STOPPED = ("timestep too small", "simulation(s) aborted")
+
+
+class LoopError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- the decks
+
+
+def nodesets(text, stop):
+    """The `.nodeset` lines of wrnodev's `.ic v(node) = value` lines, which must be recorded at the
+    transient's end, `stop` seconds (its comment line). Other comment lines are skipped; any other
+    line, a value that is no finite number, an earlier time or a file with no node fails."""
+    found, recorded = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("*"):
+            match = RECORDED.match(stripped)
+            if match:
+                try:
+                    recorded = float(match.group(1))
+                except ValueError:
+                    raise LoopError(f"nodes file line {number}: time {match.group(1)} is not a number") from None
+            continue
+        match = IC_LINE.match(stripped)
+        if not match:
+            raise LoopError(f"nodes file line {number} is not '.ic v(node) = value': {stripped[:80]}")
+        node, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise LoopError(f"nodes file line {number}: {word} is not a number") from None
+        if not math.isfinite(value):
+            raise LoopError(f"nodes file line {number}: v({node}) = {word}")
+        found.append(f".nodeset v({node})={word}")
+    if not found:
+        raise LoopError("the nodes file holds no node")
+    if recorded is None:
+        raise LoopError("the nodes file does not say when it was recorded")
+    if not recorded >= stop * (1 - 1e-6):
+        raise LoopError(f"the nodes file was recorded at {recorded:g} s, before the transient's end at {stop:g} s")
+    return "\n".join(found) + "\n"
+
+
+def flat_names(deck, cells):
+    """The deck with each dotted node that its cells lack as written (xa.xmdac.ext_t) in the flat
+    form of an extracted cell (xa.xmdac_ext_t) where that one exists; others are left for
+    tools/probes.py to name."""
+    top = []
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[0] == ".control":
+            break
+        if not words[0].startswith("."):
+            top.append(words)
+    renames = {}
+    for words in top:
+        for node in probes.nodes_of(words):
+            if "." not in node or node in renames:
+                continue
+            try:
+                probes.check(cells, top, node)
+                continue
+            except StressError:
+                pass
+            first, rest = node.split(".", 1)
+            flat = f"{first}.{rest.replace('.', '_')}"
+            try:
+                probes.check(cells, top, flat)
+            except StressError:
+                continue
+            renames[node] = flat
+    if not renames:
+        return deck
+    pattern = re.compile(r"(?<![\w.])(" + "|".join(re.escape(node) for node in sorted(renames, key=len, reverse=True))
+                         + r")(?![\w.])", re.IGNORECASE)
+    return pattern.sub(lambda match: renames[match.group(1).lower()], deck)
+
+
+def header_params(header):
+    with open(header) as handle:
+        params = [line.rstrip() for line in handle if line.lower().startswith(".param")]
+    if not params:
+        raise LoopError(f"{header} holds no .param line")
+    return params
+
+
+def base_deck(text, header, netlist, params):
+    """benches/loop.sp as a deck of this run: header and netlist after the title, its includes by
+    absolute path (loop_nodeset.spice stays relative: each run's folder has its own), the header's
+    .param lines again before .end. Returns the lines."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise LoopError("the loop deck has no title line")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    ends = nodeset = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise LoopError(f"the loop deck's include line is not plain: {line}")
+            if words[1] == NODESET:
+                nodeset += 1
+            else:
+                line = f".include {os.path.normpath(os.path.join(os.path.dirname(DECK), words[1]))}"
+        elif words and words[0].lower() == ".end":
+            body += params
+            ends += 1
+        body.append(line)
+    if ends != 1:
+        raise LoopError(f"the loop deck has {ends} .end lines, expected one")
+    if nodeset != 1:
+        raise LoopError(f"the loop deck includes {NODESET} {nodeset} times, expected once")
+    return body
+
+
+def settle_control(stop_us):
+    return [".control",
+            "set noaskquit",
+            f"let current = (0.7875 - {SETTLE_LEVEL})/rdc_ohm",
+            "alter isum dc = $&current",
+            f"tran 2n {stop_us}u uic",
+            f"wrnodev {NODES}",
+            ".endc"]
+
+
+def settle_deck(lines, stop_us):
+    """Run 1: no nodeset include, rdc and rkeep at 1 Mohm after every other .param line, and the
+    transient's control section in place of the deck's."""
+    out, controls, inside = [], 0, False
+    for line in lines:
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".include" and len(words) == 2 and words[1] == NODESET:
+            continue
+        if key == ".control":
+            controls += 1
+            inside = True
+            out += settle_control(stop_us)
+            continue
+        if key == ".endc":
+            inside = False
+            continue
+        if inside:
+            continue
+        if key == ".end":
+            out.append(f".param rdc={SETTLE_OHM:g} rkeep={SETTLE_OHM:g}")
+        out.append(line)
+    if controls != 1 or inside:
+        raise LoopError(f"the loop deck has {controls} control sections, expected one closed one")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- the runs
+
+
+def run_once(folder, deck, cells):
+    """Writes `deck` as folder/run.sp, checks its hierarchical nets against the `cells` file, runs
+    it and returns its log's text; a failed run raises LoopError."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    check_nets(path, cells)
+    process, log = modelparams.start(folder, deck, NODES)
+    try:
+        modelparams.finish(folder, process, log, NODES)
+    except modelparams.ParamError as error:
+        raise LoopError(str(error)) from None
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        if any(mark in line.lower() for mark in STOPPED):
+            raise LoopError(f"ngspice in {folder} stopped: {line.strip()[:160]}")
+    return text
+
+
+def check_nets(deck_path, cells_path):
+    """tools/probes.py's check of every dotted node of a written deck."""
+    cells, top = {}, []
+    read_netlist(cells_path, cells, top)
+    top = []
+    read_netlist(deck_path, cells, top)
+    for node in sorted({node for words in top if not words[0].startswith(".")
+                        for node in probes.nodes_of(words) if "." in node}):
+        probes.check(cells, top, node)
+
+
+def figures(log):
+    """The wanted figures of run 2's log, in order: {name: [values]}."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in {**COUNTS, **UP_TO}:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise LoopError(f"run 2 printed {name} = {word}, not a number") from None
+        if not math.isfinite(value):
+            raise LoopError(f"run 2 printed {name} = {word}")
+        found.setdefault(name, []).append(value)
+    for name, count in COUNTS.items():
+        if len(found.get(name, [])) != count:
+            raise LoopError(f"run 2 printed {name} {len(found.get(name, []))} times, expected {count}")
+    for name, count in UP_TO.items():
+        if len(found.get(name, [])) > count:
+            raise LoopError(f"run 2 printed {name} {len(found[name])} times, at most {count}")
+    return found
+
+
+def range_of(environ):
+    try:
+        fast = float(environ["SIGNOFF_FAST"])
+    except KeyError:
+        raise LoopError("SIGNOFF_FAST is not set: the bench runs at fast = 0 and 1") from None
+    except ValueError:
+        raise LoopError(f"SIGNOFF_FAST is {environ['SIGNOFF_FAST']!r}, not a number") from None
+    if fast not in (0.0, 1.0):
+        raise LoopError(f"SIGNOFF_FAST is {fast:g}: 0 or 1")
+    return "fast" if fast else "slow"
+
+
+def run(folder, environ):
+    try:
+        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise LoopError(f"{error.args[0]} is not set: run under signoff") from None
+    stop_us = SETTLE_US[range_of(environ)]
+    cells, top = {}, []
+    read_netlist(netlist, cells, top)
+    with open(DECK) as handle:
+        text = flat_names(handle.read(), cells)
+    lines = base_deck(text, header, netlist, header_params(header))
+
+    settle = os.path.join(folder, "settle")
+    run_once(settle, settle_deck(lines, stop_us), netlist)
+    nodes = os.path.join(settle, NODES)
+    if not os.path.isfile(nodes):
+        raise LoopError(f"run 1 wrote no {NODES}")
+    with open(nodes) as handle:
+        text = nodesets(handle.read(), stop_us * 1e-6)
+    with open(os.path.join(folder, NODESET), "w") as handle:
+        handle.write(text)
+
+    return figures(run_once(folder, "\n".join(lines) + "\n", netlist))
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop: SIGNOFF_DIR is not set: run under signoff", file=sys.stderr)
+        return 2
+    try:
+        found = run(folder, os.environ)
+    except (LoopError, StressError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name in list(COUNTS) + list(UP_TO):
+        for value in found.get(name, []):
+            print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

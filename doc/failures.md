@@ -119,9 +119,22 @@ schematic at the corner named.
   and range read 75 to 91 deg. But in the sign-off run of a clean clone the same deck left the
   0.6 V level 210 to 250 mV off at ss_cold in both ranges and at tt in the slow range: the state the
   transient leaves after 5 us is not an operating point, and it moved with small changes of the
-  netlist (the comparator's filter resistors split into segments). The loop bench is back on
+  netlist (the comparator's filter resistors split into segments). The loop bench went back to
   Newton's method with gmin stepping (1 Gohm path and keepers), which is exact where it converges,
-  and ss_cold stays open in signoff/pending.
+  and ss_cold stood open until the two runs below.
+- **Loop bench at ss_cold closed by two runs (DR22).** The loop bench is a command bench,
+  tools/loop.py: a transient from uic of the deck with the summing node's path and the keepers at
+  1 Mohm writes its last point (wrnodev), and the deck as it stands solves from those values as
+  .nodeset lines with a 1 pA/V shunt on every node (rshunt 1e12) by Newton's method. The first
+  cut read 85.5 and 84.5 deg at 0.6 and 0.85 V at tt in the fast range, against 77.9 and 77.1 deg
+  from the one-run deck: the transient closed every switch at t = 0 with the supply already up,
+  and B's sampling bootstrap came up off (gate 0.67 V, its plate 0.68 V), a second state of its
+  turn-on that the nodesets carried into the operating point; B's Cs did not load voa, so the loop
+  was another circuit's. The supply, clock and keeper sources now carry a pwl that only the
+  transient takes (dc values for DC and AC): the supply ramps in 1 us and A samples until 3 us,
+  so each bootstrap charges open and closes on an edge. The same levels then read 78.2, 77.6 and
+  76.7 deg, 0.4 deg under the one-run deck, whose operating point had latched A's upper decision
+  (D = +1, Cs on vrefp) where the settled state starts with both decisions low.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
