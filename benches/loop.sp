@@ -49,10 +49,10 @@ isum 0 suma dc 0
 * the pwl: the supply ramps in 1 us and A samples until 3 us, so every bootstrap capacitor charges
 * while its switch is open and the switch closes on an edge, as in a conversion (closed from zero
 * at once, B's sampling bootstrap came up off at tt, fast range).
-vck1 ck1s 0 dc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
+vck1 ck1s 0 dc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0002u 0)
 rck1 ck1s ck1 50
 rck1e ck1s ck1e 50
-vck2 ck2s 0 dc {vdd} pwl(0 0 3.02u 0 3.03u {vdd})
+vck2 ck2s 0 dc {vdd} pwl(0 0 3.002u 0 3.0022u {vdd})
 rck2 ck2s ck2 50
 rck2e ck2s ck2e 50
 vsel sel0 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -94,16 +94,37 @@ foreach target 0.35 0.6 0.85
   foreach pass 1 2 3
     alter isum dc = $&current
     op
+    * boost of the bootstrapped switches closed in this state: A's Cf to vf, B's loop mux and
+    * B's sampling switch (gate over its input, about vdd when on)
+    let boost_fb = v(xa.xmdac.fb_g) - v(xa.xmdac.fb_b)
+    let boost_loop = v(xb.xmdac.loop_g) - v(xb.xmdac.loop_b)
+    let boost_smp = v(xb.xmdac.smp_g) - v(xb.xmdac.smp_b)
     set oplot = $curplot
     setplot const
     let vo_now = {$oplot}.voa
+    let boost_now = {$oplot}.boost_fb
+    if {$oplot}.boost_loop < boost_now
+      let boost_now = {$oplot}.boost_loop
+    end
+    if {$oplot}.boost_smp < boost_now
+      let boost_now = {$oplot}.boost_smp
+    end
     let current = current + (vo_now - $target)/rdc_ohm
   end
   let vo_v = vo_now
   let vo_err_mv = abs(vo_now - $target)*1000
-  print vo_v vo_err_mv
-  * a level that the DC path missed gives no margin: the loop would be measured somewhere else
+  let boost_v = boost_now
+  print vo_v vo_err_mv boost_v
+  * a level that the DC path missed, or a closed switch left off, gives no margin: the loop would
+  * be measured somewhere else, or be another circuit's
+  let missed = 0
   if vo_err_mv > 20
+    let missed = 1
+  end
+  if boost_v < vdd_v/2
+    let missed = 1
+  end
+  if missed > 0.5
     let pm_deg = 0
     print pm_deg
   else

@@ -52,6 +52,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(found["pm_deg"], [78.537, 77.6522, 0.0])
         self.assertEqual(found["ugf_mhz"], [18.78892, 18.55762])
         self.assertEqual(found["pm_az_deg"], [61.5045])
+        self.assertEqual(found["boost_v"], [1.079, 1.078, 1.077])
         self.assertNotIn("ugf_az_hz", found)
 
     def test_missing_or_repeated_or_nan_fails(self):
@@ -136,6 +137,7 @@ class Bench(unittest.TestCase):
             self.assertIn("xa.xmdac_ext_t", deck)
             self.assertIn("xb.xmdac_fb_b", deck)
             self.assertNotIn("xa.xmdac.ext_t", deck)
+        self.assertIn("v(xa.xmdac_fb_g)", self.read("run.sp"))
 
     def test_schematic_names_stay(self):
         self.assertEqual(self.main(SIGNOFF_NETLIST=os.path.join(CASES, "loop_cells_schematic.spice"))[0], 0)
@@ -150,6 +152,16 @@ class Bench(unittest.TestCase):
         self.assertEqual(code, 1)
         self.assertIn("fb_t", err)
         self.assertEqual(self.called(), [])
+
+    def test_missing_probed_net_fails_before_ngspice(self):
+        cells = os.path.join(self.folder, "cells.spice")
+        with open(cells, "w") as handle:
+            handle.write(case("loop_cells_extracted.spice").replace("xmdac_smp_g", "xmdac_smp_q"))
+        code, _, err = self.main(SIGNOFF_NETLIST=cells)
+        self.assertEqual(code, 1)
+        self.assertIn("smp_g", err)
+        # the settling deck reads no v(node); run 2 never starts
+        self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle")])
 
     def test_failed_first_run_fails(self):
         for mode in ("exit_1", "tran_stops", "no_nodes", "early"):

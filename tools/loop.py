@@ -14,7 +14,8 @@ Both decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the header's .param
 before .end (the deck's own defaults follow the header, and the last definition wins). The deck's
 hierarchical nets (xa.xmdac.ext_t) take the flat names of an extracted half (xa.xmdac_ext_t) where
 the cell has those; tools/probes.py then checks every one in both decks. It prints pm_deg, ugf_mhz,
-gain_db, vo_v, vo_err_mv and pm_az_deg as the second run printed them, and exits 1 if either run
+gain_db, vo_v, vo_err_mv, boost_v (the least boost of the bootstrapped switches closed in the
+amplify state; the deck gives no margin under vdd/2) and pm_az_deg as the second run printed them, and exits 1 if either run
 fails, the nodes file is missing or garbled, or a figure is missing, repeated or not finite.
 """
 
@@ -38,7 +39,7 @@ SETTLE_LEVEL = 0.6
 SETTLE_US = {"fast": 10, "slow": 20}
 # figures of run 2: how many values each must have (three levels; the unity-gain state once);
 # ugf_mhz and gain_db are printed only at a level whose DC point the deck met
-COUNTS = {"vo_v": 3, "vo_err_mv": 3, "pm_deg": 3, "pm_az_deg": 1}
+COUNTS = {"vo_v": 3, "vo_err_mv": 3, "boost_v": 3, "pm_deg": 3, "pm_az_deg": 1}
 UP_TO = {"ugf_mhz": 3, "gain_db": 3}
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -105,9 +106,10 @@ def flat_names(deck, cells):
             break
         if not words[0].startswith("."):
             top.append(words)
+    probed = [[node.lower()] for node in re.findall(r"\bv\(([\w.]+)\)", deck, re.IGNORECASE)]
     renames = {}
-    for words in top:
-        for node in probes.nodes_of(words):
+    for words in top + probed:
+        for node in (probes.nodes_of(words) if len(words) > 1 else words):
             if "." not in node or node in renames:
                 continue
             try:
@@ -232,13 +234,16 @@ def run_once(folder, deck, cells):
 
 
 def check_nets(deck_path, cells_path):
-    """tools/probes.py's check of every dotted node of a written deck."""
+    """tools/probes.py's check of every dotted node of a written deck: its element lines' and
+    those its control section reads as v(node)."""
     cells, top = {}, []
     read_netlist(cells_path, cells, top)
     top = []
     read_netlist(deck_path, cells, top)
+    with open(deck_path) as handle:
+        probed = {node.lower() for node in re.findall(r"\bv\(([\w.]+)\)", handle.read(), re.IGNORECASE)}
     for node in sorted({node for words in top if not words[0].startswith(".")
-                        for node in probes.nodes_of(words) if "." in node}):
+                        for node in probes.nodes_of(words) if "." in node} | {node for node in probed if "." in node}):
         probes.check(cells, top, node)
 
 

@@ -134,7 +134,20 @@ schematic at the corner named.
   transient takes (dc values for DC and AC): the supply ramps in 1 us and A samples until 3 us,
   so each bootstrap charges open and closes on an edge. The same levels then read 78.2, 77.6 and
   76.7 deg, 0.4 deg under the one-run deck, whose operating point had latched A's upper decision
-  (D = +1, Cs on vrefp) where the settled state starts with both decisions low.
+  (D = +1, Cs on vrefp) where the settled state starts with both decisions low. With 10 ns clock
+  edges, though, A's Cf-to-vf bootstrap stayed off at ss_cold in the slow range (fb_g 0.22 V,
+  fb_p 1.07 V: the enabling NMOS lost to the keeper PMOS, the race of DR21) and the loop read
+  46.4 to 47.7 deg at a 0.09 MHz crossing. The edges are now 0.2 ns with 2 ns between ck1
+  falling and ck2 rising, as the clock generator gives them: 77.0 to 78.8 deg there. The deck now
+  prints boost_v, the least gate-over-input of the three bootstrapped switches closed in the
+  amplify state, and gives a level no margin (pm_deg = 0) below vdd/2, as it does a missed level.
+  Open with these edges: (a) at ss_cold in the fast range (and at the ss_bcs_cold crossing) the
+  unity-gain state's operating point, solved from the amplify state's nodesets, fails gmin and
+  source stepping, its measure fails and the run with it (with the 10 ns edges it had converged,
+  61.5 deg); (b) at ff_hot the 0.85 V level reads boost_v 0.43 V in both ranges, a switch held
+  only partly on at DC by its 1 Gohm keeper against the hot leakage (that level read 68.3 deg
+  before the guard, the figure of the CI run of ce50c5b); (c) at ss_bcs_cold boost_v is -0.47 V
+  at every level, a bootstrap of the amplify state off (DR21).
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
