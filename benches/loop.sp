@@ -1,7 +1,7 @@
 * loop: phase margin of half A's flip-around loop, loaded by half B, with a Tian probe between voa and vfa
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 fast=1
 * rdc: the summing node's DC path; rkeep: the bootstrap keepers (tools/loop.py settles at 1 Mohm)
-.param rdc=1e9 rkeep=1e9
+.param rdc=1e9 rkeep=10e6
 .include ../spice/adc.spice
 
 * HALVES, BIAS AND LADDER AS IN THE TOP
@@ -19,7 +19,11 @@ it 0 vfa dc 0 ac 0
 * BOOTSTRAP CHARGE AT DC
 * A bootstrap capacitor holds its precharge (vdd) only by charge, which an operating point does not
 * keep: its top plate would drift to what leakage sets, and a switch that passes 0.85 V would read
-* open. A 1 Gohm keeper across each capacitor holds vdd at DC and is open at the loop's frequencies.
+* open. A keeper (vdd in series with rkeep) across each capacitor holds vdd at DC. 1 Gohm let the
+* leakage at ff_hot (about 0.8 nA) pull a boost down to 0.43 V; 10 Mohm drops it by about 8 mV.
+* Open at the loop's frequencies: with Cb (10u x 10u cmim, about 150 fF) the corner is
+* 1/(2 pi 10M 150f) = 0.11 MHz, 170 times under the 18.8 MHz unity gain; there Cb is 56 kohm,
+* so the keeper shunts it by 0.6 %.
 vkxaext kxaext xa.xmdac.ext_b dc {vdd} pwl(0 0 1u {vdd})
 rkxaext kxaext xa.xmdac.ext_t {rkeep}
 vkxaloop kxaloop xa.xmdac.loop_b dc {vdd} pwl(0 0 1u {vdd})
@@ -41,6 +45,9 @@ rkxbfb kxbfb xb.xmdac.fb_t {rkeep}
 * rdc from vfa to the summing node, and a current that sets voa; the summing node has no other DC path
 rdc vfa suma {rdc}
 isum 0 suma dc 0
+* B amplifies in the unity-gain state: rdcb is its summing node's DC path there (shorted by B's
+* reset switch in the amplify state); without it B's operating point at ss_cold failed
+rdcb vob sumb {rdc}
 
 * STATIC CLOCKS: ck2 high, so A amplifies and B samples; swapped, A sits in unity gain. The
 * lines come straight from 50 ohm sources, since a static clock needs no clkgen (whose
@@ -49,10 +56,13 @@ isum 0 suma dc 0
 * the pwl: the supply ramps in 1 us and A samples until 3 us, so every bootstrap capacitor charges
 * while its switch is open and the switch closes on an edge, as in a conversion (closed from zero
 * at once, B's sampling bootstrap came up off at tt, fast range).
-vck1 ck1s 0 dc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0002u 0)
+* tamp: A turns to amplifying; taz: back to unity gain, past the end but in the unity-gain state's
+* transient (tools/loop.py), which so settles sample, amplify, sample as a conversion does.
+.param tamp=3u taz=1
+vck1 ck1s 0 dc 0 pwl(0 0 1u {vdd} {tamp} {vdd} {tamp+0.2n} 0 {taz+2n} 0 {taz+2.2n} {vdd})
 rck1 ck1s ck1 50
 rck1e ck1s ck1e 50
-vck2 ck2s 0 dc {vdd} pwl(0 0 3.002u 0 3.0022u {vdd})
+vck2 ck2s 0 dc {vdd} pwl(0 0 {tamp+2n} 0 {tamp+2.2n} {vdd} {taz} {vdd} {taz+0.2n} 0)
 rck2 ck2s ck2 50
 rck2e ck2s ck2e 50
 vsel sel0 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -73,20 +83,25 @@ rcm vcm0 vcm 50
 
 * STARTING POINT
 * At ss_cold Newton's method finds no operating point from zero, nor do gmin and source stepping.
-* tools/loop.py runs this deck twice: first settled by a transient from uic (rdc and rkeep at
-* 1 Mohm), whose last node voltages it writes into loop_nodeset.spice as .nodeset lines; then as it
-* stands. The 1 pA/V shunt on every node gives the nodes that only leak a DC path.
+* tools/loop.py settles each state by a transient from uic (rdc and rkeep at 1 Mohm): the amplify
+* state as the pwl goes, the unity-gain state with taz at half its length (sample, amplify, sample)
+* and no current into the summing node. Each state's last node voltages go into its run's loop_nodeset.spice as .nodeset
+* lines, and each part of the control section runs from its own (from the amplify state's, the
+* unity-gain state at ss_cold, fast range, failed gmin and source stepping). The 1 pA/V shunt on
+* every node gives the nodes that only leak a DC path.
 .include loop_nodeset.spice
 .option rshunt=1e12
 .csparam vdd_v={vdd}
 .csparam rdc_ohm={rdc}
 
 * Sources change by alter, which keeps the circuit loaded; each analysis solves its own operating point.
+* tools/loop.py runs the two parts (PART lines) apart, each from its own state's nodesets.
 .control
 set noaskquit
 * loop_<level>.txt and loop_az.txt: frequency, loop gain (dB) and phase (deg), for tools/plots.py
 set wr_singlescale
 set wr_vecnames
+* PART amplify
 foreach target 0.35 0.6 0.85
   * the output moves by -rdc per ampere into the summing node; corrections take out switch leakage
   setplot const
@@ -155,6 +170,7 @@ foreach target 0.35 0.6 0.85
   end
 end
 
+* PART unity gain
 * unity gain while sampling: ck1 high, no current into the summing node
 alter isum dc = 0
 alter vck1 dc = $&vdd_v

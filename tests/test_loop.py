@@ -51,14 +51,24 @@ class Figures(unittest.TestCase):
         self.assertEqual(found["vo_err_mv"], [1.149467e-4, 4.431926e-2, 40.0])
         self.assertEqual(found["pm_deg"], [78.537, 77.6522, 0.0])
         self.assertEqual(found["ugf_mhz"], [18.78892, 18.55762])
-        self.assertEqual(found["pm_az_deg"], [61.5045])
         self.assertEqual(found["boost_v"], [1.079, 1.078, 1.077])
+        self.assertNotIn("pm_az_deg", found)
+
+    def test_run3_log(self):
+        found = loop.figures(case("loop_run3.log"), loop.AZ_COUNTS, {})
+        self.assertEqual(found, {"pm_az_deg": [61.5045]})
         self.assertNotIn("ugf_az_hz", found)
+
+    def test_figure_of_the_other_run_fails(self):
+        with self.assertRaises(loop.LoopError):
+            loop.figures(case("loop_run2.log") + case("loop_run3.log"))
+        with self.assertRaises(loop.LoopError):
+            loop.figures(case("loop_run3.log") + case("loop_run2.log"), loop.AZ_COUNTS, {})
 
     def test_missing_or_repeated_or_nan_fails(self):
         text = case("loop_run2.log")
-        for broken in (text.replace("pm_az_deg = 6.1504500000e+01\n", ""),
-                       text + "pm_az_deg = 61\n",
+        for broken in (text.replace("pm_deg = 7.8537000000e+01\n", ""),
+                       text + "pm_deg = 61\n",
                        text.replace("pm_deg = 7.7652200000e+01", "pm_deg = nan"),
                        text.replace("vo_v = 5.9995570000e-01", "vo_v = 0.6x")):
             with self.assertRaises(loop.LoopError):
@@ -104,32 +114,70 @@ class Bench(unittest.TestCase):
         with open(self.calls) as handle:
             return handle.read().split()
 
-    def test_two_runs(self):
+    def test_four_runs(self):
         code, out, _ = self.main()
         self.assertEqual(code, 0)
-        self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle"), self.run_dir])
+        # two settling runs at once, then two measuring runs at once
+        calls = self.called()
+        self.assertEqual(sorted(calls[:2]), [os.path.join(self.run_dir, "settle"), os.path.join(self.run_dir, "settle_az")])
+        self.assertEqual(sorted(calls[2:]), [self.run_dir, os.path.join(self.run_dir, "az")])
         self.assertIn("vo_err_mv = 40\n", out)
         self.assertIn("pm_az_deg = 61.5045\n", out)
         self.assertEqual(out.count("pm_deg = "), 3)
         self.assertEqual(self.read("loop_nodeset.spice"), loop.nodesets(case("loop_nodes.txt"), 20e-6))
+        self.assertEqual(self.read("az", "loop_nodeset.spice"), loop.nodesets(case("loop_nodes.txt"), 20e-6))
         settle, measure = self.read("settle", "run.sp"), self.read("run.sp")
+        settle_az, az = self.read("settle_az", "run.sp"), self.read("az", "run.sp")
         # run 1: slow range 20 us from uic, 1 Mohm after the header's parameters, no nodeset include
         self.assertIn("tran 2n 20u uic", settle)
         self.assertIn("wrnodev loop_nodes.txt", settle)
         self.assertNotIn(".include loop_nodeset.spice", settle)
         self.assertNotIn("ac dec", settle)
-        self.assertLess(settle.rindex(".param fast=0.0"), settle.index(".param rdc=1e+06 rkeep=1e+06"))
+        self.assertLess(settle.rindex(".param fast=0.0"), settle.index(".param rdc=1e+06 rkeep=1e+06\n"))
+        self.assertIn("alter isum dc = $&current", settle)
+        # the unity-gain state: back to unity gain at half the transient, no current into the summing node
+        self.assertIn("tran 2n 20u uic", settle_az)
+        self.assertLess(settle_az.rindex(".param fast=0.0"), settle_az.index(".param rdc=1e+06 rkeep=1e+06 taz=10u"))
+        self.assertNotIn("alter isum", settle_az)
+        self.assertNotIn("ac dec", settle_az)
         # run 2: the deck as it stands, the header's parameters last
         self.assertIn(".include loop_nodeset.spice", measure)
         self.assertNotIn("rdc=1e+06", measure)
         self.assertNotIn("wrnodev", measure)
         self.assertIn("ac dec", measure)
-        self.assertLess(measure.index(".param rdc=1e9 rkeep=1e9"), measure.rindex(".param vdd=1.08"))
+        self.assertLess(measure.index(".param rdc=1e9 rkeep=10e6"), measure.rindex(".param vdd=1.08"))
         self.assertTrue(measure.rstrip().endswith(".end"))
+        # each measuring run has its own part of the control section
+        self.assertIn("foreach target", measure)
+        self.assertNotIn("alter vck1 dc", measure)
+        self.assertIn("alter vck1 dc", az)
+        self.assertNotIn("foreach target", az)
+        self.assertIn(".include loop_nodeset.spice", az)
+        self.assertIn("set wr_vecnames", az)
 
     def test_fast_range_settles_10us(self):
         self.assertEqual(self.main(SIGNOFF_FAST="1.0")[0], 0)
         self.assertIn("tran 2n 10u uic", self.read("settle", "run.sp"))
+        self.assertIn("tran 2n 10u uic", self.read("settle_az", "run.sp"))
+        self.assertIn(" taz=5u", self.read("settle_az", "run.sp"))
+
+    def test_failed_unity_gain_run_fails(self):
+        for mode in ("az_fails", "az_twice"):
+            with self.subTest(mode=mode):
+                code, out, err = self.main(LOOP_FAKE=mode)
+                self.assertEqual(code, 1)
+                self.assertEqual(out, "")
+                self.assertTrue(err.startswith("loop: "))
+
+    def test_parts_must_be_there_in_order(self):
+        lines = [".control", "set noaskquit", "* PART amplify", "op", "* PART unity gain", "ac", ".endc", ".end"]
+        self.assertEqual(loop.part_deck(lines, "unity gain"), ".control\nset noaskquit\n* PART unity gain\nac\n.endc\n.end\n")
+        self.assertEqual(loop.part_deck(lines, "amplify"), ".control\nset noaskquit\n* PART amplify\nop\n.endc\n.end\n")
+        for broken in ([line for line in lines if line != "* PART unity gain"],
+                       [lines[0], lines[1], lines[4], lines[5], lines[2], lines[3]] + lines[6:],
+                       lines[:5] + ["* PART amplify"] + lines[5:]):
+            with self.assertRaises(loop.LoopError):
+                loop.part_deck(broken, "amplify")
 
     def test_extracted_names_are_flat(self):
         self.assertEqual(self.main()[0], 0)
@@ -160,8 +208,8 @@ class Bench(unittest.TestCase):
         code, _, err = self.main(SIGNOFF_NETLIST=cells)
         self.assertEqual(code, 1)
         self.assertIn("smp_g", err)
-        # the settling deck reads no v(node); run 2 never starts
-        self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle")])
+        # the settling decks read no v(node); the measuring runs never start
+        self.assertEqual(sorted(self.called()), [os.path.join(self.run_dir, "settle"), os.path.join(self.run_dir, "settle_az")])
 
     def test_failed_first_run_fails(self):
         for mode in ("exit_1", "tran_stops", "no_nodes", "early"):
@@ -172,7 +220,8 @@ class Bench(unittest.TestCase):
                 self.assertEqual(code, 1)
                 self.assertEqual(out, "")
                 self.assertTrue(err.startswith("loop: "))
-                self.assertEqual(self.called(), [os.path.join(self.run_dir, "settle")])
+                self.assertEqual(sorted(self.called()), [os.path.join(self.run_dir, "settle"),
+                                                         os.path.join(self.run_dir, "settle_az")])
 
     def test_short_second_run_fails(self):
         code, out, _ = self.main(LOOP_FAKE="short")

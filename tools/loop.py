@@ -1,27 +1,32 @@
 #!/usr/bin/env python3
-"""Command bench `loop`: benches/loop.sp in two ngspice runs at the run's corner and range.
+"""Command bench `loop`: benches/loop.sp in four ngspice runs at the run's corner and range.
 
 At ss_cold Newton's method finds no operating point of half A's amplify state from zero, and gmin
-and source stepping fail too (doc/failures.md, DR22). So, in $SIGNOFF_DIR:
-  1. settle/run.sp: the deck with the summing node's DC path and the bootstrap keepers at 1 Mohm
-     (rdc and rkeep), the DC current into the summing node scaled to the middle level, its own
-     control section (a transient from uic, 10 us in the fast range and 20 us in the slow one) and
-     no nodeset include; `wrnodev` writes the last time point as `.ic v(node) = value` lines;
-  2. run.sp: the deck as it stands, its include of loop_nodeset.spice filled with those lines turned
-     into `.nodeset` lines. Its control section takes the three DC levels of voa (0.35, 0.6, 0.85 V)
-     and the unity-gain state, and writes loop_<level>.txt and loop_az.txt for tools/plots.py.
+and source stepping fail too (doc/failures.md, DR22), and from the amplify state's point the
+unity-gain state's fail at ss_cold, fast range. So, in $SIGNOFF_DIR, two pairs of runs at once:
+  1. settle/run.sp and settle_az/run.sp: the deck with the summing node's DC path and the bootstrap
+     keepers at 1 Mohm (rdc and rkeep), its own control section (a transient from uic, 10 us in the
+     fast range and 20 us in the slow one) and no nodeset include; `wrnodev` writes the last time
+     point as `.ic v(node) = value` lines. settle: the amplify state, the DC current into the
+     summing node scaled to the middle level; settle_az: the unity-gain state (taz at half the
+     transient, no current into the summing node);
+  2. run.sp and az/run.sp: the deck as it stands, its include of loop_nodeset.spice filled with
+     the lines of settle and of settle_az turned into `.nodeset` lines, and of its control section
+     part "amplify" (the three DC levels of voa, 0.35, 0.6 and 0.85 V; loop_<level>.txt) or part
+     "unity gain" (loop_az.txt) for tools/plots.py.
 Both decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the header's .param lines again
 before .end (the deck's own defaults follow the header, and the last definition wins). The deck's
 hierarchical nets (xa.xmdac.ext_t) take the flat names of an extracted half (xa.xmdac_ext_t) where
 the cell has those; tools/probes.py then checks every one in both decks. It prints pm_deg, ugf_mhz,
 gain_db, vo_v, vo_err_mv, boost_v (the least boost of the bootstrapped switches closed in the
-amplify state; the deck gives no margin under vdd/2) and pm_az_deg as the second run printed them, and exits 1 if either run
-fails, the nodes file is missing or garbled, or a figure is missing, repeated or not finite.
+amplify state; the deck gives no margin under vdd/2) and pm_az_deg as the measuring runs printed them, and exits 1 if a run fails,
+a nodes file is missing or garbled, or a figure is missing, repeated, not finite or in the wrong run.
 """
 
 import math
 import os
 import re
+import shutil
 import sys
 
 import modelparams
@@ -32,15 +37,18 @@ ROOT = modelparams.ROOT
 DECK = os.path.join(ROOT, "benches", "loop.sp")
 NODESET = "loop_nodeset.spice"
 NODES = "loop_nodes.txt"
-# run 1: 1 Mohm settles in microseconds where the deck's 1 Gohm would take milliseconds; its zero
-# at 0.5 MHz is never part of run 2, which has the deck's own 1 Gohm
+# settling runs: 1 Mohm settles in microseconds where the deck's 1 Gohm rdc would take milliseconds;
+# its zero at 0.5 MHz is never part of a measuring run, which has the deck's own rdc and rkeep
 SETTLE_OHM = 1e6
 SETTLE_LEVEL = 0.6
 SETTLE_US = {"fast": 10, "slow": 20}
-# figures of run 2: how many values each must have (three levels; the unity-gain state once);
-# ugf_mhz and gain_db are printed only at a level whose DC point the deck met
-COUNTS = {"vo_v": 3, "vo_err_mv": 3, "boost_v": 3, "pm_deg": 3, "pm_az_deg": 1}
+# figures of each measuring run: how many values each must have (three levels; the unity-gain
+# state once); ugf_mhz and gain_db are printed only at a level whose DC point the deck met
+COUNTS = {"vo_v": 3, "vo_err_mv": 3, "boost_v": 3, "pm_deg": 3}
 UP_TO = {"ugf_mhz": 3, "gain_db": 3}
+AZ_COUNTS = {"pm_az_deg": 1}
+PARTS = ("amplify", "unity gain")
+PART = re.compile(r"^\*\s*PART\s+(\S.*?)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 RECORDED = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$")
@@ -168,19 +176,18 @@ def base_deck(text, header, netlist, params):
     return body
 
 
-def settle_control(stop_us):
-    return [".control",
-            "set noaskquit",
-            f"let current = (0.7875 - {SETTLE_LEVEL})/rdc_ohm",
-            "alter isum dc = $&current",
-            f"tran 2n {stop_us}u uic",
-            f"wrnodev {NODES}",
-            ".endc"]
+def settle_control(stop_us, part):
+    current = [f"let current = (0.7875 - {SETTLE_LEVEL})/rdc_ohm", "alter isum dc = $&current"]
+    return ([".control", "set noaskquit"] + (current if part == "amplify" else [])
+            + [f"tran 2n {stop_us}u uic", f"wrnodev {NODES}", ".endc"])
 
 
-def settle_deck(lines, stop_us):
-    """Run 1: no nodeset include, rdc and rkeep at 1 Mohm after every other .param line, and the
-    transient's control section in place of the deck's."""
+def settle_deck(lines, stop_us, part="amplify"):
+    """A settling run of the state of control part `part`: no nodeset include, rdc and rkeep at
+    1 Mohm (and for the unity-gain state taz at half the transient) after every other .param line,
+    and the transient's control section in place of the deck's."""
+    if part not in PARTS:
+        raise LoopError(f"no state {part!r}: {' or '.join(PARTS)}")
     out, controls, inside = [], 0, False
     for line in lines:
         words = line.split()
@@ -190,7 +197,7 @@ def settle_deck(lines, stop_us):
         if key == ".control":
             controls += 1
             inside = True
-            out += settle_control(stop_us)
+            out += settle_control(stop_us, part)
             continue
         if key == ".endc":
             inside = False
@@ -198,39 +205,74 @@ def settle_deck(lines, stop_us):
         if inside:
             continue
         if key == ".end":
-            out.append(f".param rdc={SETTLE_OHM:g} rkeep={SETTLE_OHM:g}")
+            out.append(f".param rdc={SETTLE_OHM:g} rkeep={SETTLE_OHM:g}"
+                       + (f" taz={stop_us / 2:g}u" if part != "amplify" else ""))
         out.append(line)
     if controls != 1 or inside:
         raise LoopError(f"the loop deck has {controls} control sections, expected one closed one")
     return "\n".join(out) + "\n"
 
 
+def part_deck(lines, part):
+    """A measuring run: the deck with its control section's lines before the first PART line and
+    those of part `part` only. Each part must be there once, in the order of PARTS."""
+    out, found, inside, current = [], [], False, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".control":
+            inside = True
+        elif key == ".endc":
+            inside, current = False, None
+        elif inside:
+            match = PART.match(line.strip())
+            if match:
+                current = match.group(1).lower()
+                found.append(current)
+        if current is None or current == part:
+            out.append(line)
+    if found != list(PARTS):
+        raise LoopError(f"the loop deck's control parts are {found}, expected {list(PARTS)}")
+    return "\n".join(out) + "\n"
+
+
 # ---------------------------------------------------------------- the runs
 
 
-def run_once(folder, deck, cells):
-    """Writes `deck` as folder/run.sp, checks its hierarchical nets against the `cells` file, runs
-    it and returns its log's text; a failed run raises LoopError."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    check_nets(path, cells)
-    process, log = modelparams.start(folder, deck, NODES)
+def run_pair(jobs, cells):
+    """Writes each (folder, deck) of `jobs` as folder/run.sp and checks its hierarchical nets
+    against the `cells` file, then runs them at once (two ngspice runs, one thread each) and returns
+    their logs' texts; a failed run raises LoopError once all have ended."""
+    for folder, deck in jobs:
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        check_nets(path, cells)
+    started, errors, texts = [], [], []
     try:
-        modelparams.finish(folder, process, log, NODES)
-    except modelparams.ParamError as error:
-        raise LoopError(str(error)) from None
+        for folder, deck in jobs:
+            started.append((folder,) + modelparams.start(folder, deck, NODES))
+        for folder, process, log in started:
+            try:
+                modelparams.finish(folder, process, log, NODES)
+            except modelparams.ParamError as error:
+                errors.append(str(error))
     finally:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-    with open(os.path.join(folder, "run.log")) as handle:
-        text = handle.read()
-    for line in text.splitlines():
-        if any(mark in line.lower() for mark in STOPPED):
-            raise LoopError(f"ngspice in {folder} stopped: {line.strip()[:160]}")
-    return text
+        for _, process, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if errors:
+        raise LoopError(errors[0])
+    for folder, _ in jobs:
+        with open(os.path.join(folder, "run.log")) as handle:
+            text = handle.read()
+        for line in text.splitlines():
+            if any(mark in line.lower() for mark in STOPPED):
+                raise LoopError(f"ngspice in {folder} stopped: {line.strip()[:160]}")
+        texts.append(text)
+    return texts
 
 
 def check_nets(deck_path, cells_path):
@@ -247,27 +289,32 @@ def check_nets(deck_path, cells_path):
         probes.check(cells, top, node)
 
 
-def figures(log):
-    """The wanted figures of run 2's log, in order: {name: [values]}."""
+def figures(log, counts=None, up_to=None):
+    """The wanted figures of a measuring run's log, in order: {name: [values]}; by default those of
+    part "amplify" (counts COUNTS, up_to UP_TO). A figure of the other part fails."""
+    counts = COUNTS if counts is None else counts
+    up_to = UP_TO if up_to is None else up_to
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in {**COUNTS, **UP_TO}:
+        if not match or match.group(1) not in {**COUNTS, **UP_TO, **AZ_COUNTS}:
             continue
+        if match.group(1) not in {**counts, **up_to}:
+            raise LoopError(f"a run printed {match.group(1)}, a figure of another run")
         name, word = match.groups()
         try:
             value = float(word)
         except ValueError:
-            raise LoopError(f"run 2 printed {name} = {word}, not a number") from None
+            raise LoopError(f"a run printed {name} = {word}, not a number") from None
         if not math.isfinite(value):
-            raise LoopError(f"run 2 printed {name} = {word}")
+            raise LoopError(f"a run printed {name} = {word}")
         found.setdefault(name, []).append(value)
-    for name, count in COUNTS.items():
+    for name, count in counts.items():
         if len(found.get(name, [])) != count:
-            raise LoopError(f"run 2 printed {name} {len(found.get(name, []))} times, expected {count}")
-    for name, count in UP_TO.items():
+            raise LoopError(f"a run printed {name} {len(found.get(name, []))} times, expected {count}")
+    for name, count in up_to.items():
         if len(found.get(name, [])) > count:
-            raise LoopError(f"run 2 printed {name} {len(found[name])} times, at most {count}")
+            raise LoopError(f"a run printed {name} {len(found[name])} times, at most {count}")
     return found
 
 
@@ -295,17 +342,29 @@ def run(folder, environ):
         text = flat_names(handle.read(), cells)
     lines = base_deck(text, header, netlist, header_params(header))
 
-    settle = os.path.join(folder, "settle")
-    run_once(settle, settle_deck(lines, stop_us), netlist)
-    nodes = os.path.join(settle, NODES)
-    if not os.path.isfile(nodes):
-        raise LoopError(f"run 1 wrote no {NODES}")
-    with open(nodes) as handle:
-        text = nodesets(handle.read(), stop_us * 1e-6)
-    with open(os.path.join(folder, NODESET), "w") as handle:
-        handle.write(text)
+    # (settling folder, measuring folder) of each part
+    folders = {"amplify": (os.path.join(folder, "settle"), folder),
+               "unity gain": (os.path.join(folder, "settle_az"), os.path.join(folder, "az"))}
+    run_pair([(folders[part][0], settle_deck(lines, stop_us, part)) for part in PARTS], netlist)
+    for part in PARTS:
+        settle, measure = folders[part]
+        nodes = os.path.join(settle, NODES)
+        if not os.path.isfile(nodes):
+            raise LoopError(f"the settling run in {settle} wrote no {NODES}")
+        with open(nodes) as handle:
+            text = nodesets(handle.read(), stop_us * 1e-6)
+        os.makedirs(measure, exist_ok=True)
+        with open(os.path.join(measure, NODESET), "w") as handle:
+            handle.write(text)
 
-    return figures(run_once(folder, "\n".join(lines) + "\n", netlist))
+    amplify, az = run_pair([(folders[part][1], part_deck(lines, part)) for part in PARTS], netlist)
+    found = figures(amplify)
+    found.update(figures(az, AZ_COUNTS, {}))
+    # tools/plots.py reads every curve from the bench's folder
+    table = os.path.join(folders["unity gain"][1], "loop_az.txt")
+    if os.path.isfile(table):
+        shutil.copy(table, folder)
+    return found
 
 
 def main(argv):
@@ -318,7 +377,7 @@ def main(argv):
     except (LoopError, StressError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for name in list(COUNTS) + list(UP_TO):
+    for name in list(COUNTS) + list(UP_TO) + list(AZ_COUNTS):
         for value in found.get(name, []):
             print(f"{name} = {value:.7g}")
     return 0

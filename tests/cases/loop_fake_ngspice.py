@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 """loop case: stands in for ngspice in tests/test_loop.py. `ngspice -b run.sp` in a folder: a deck
-with wrnodev is run 1, others run 2. LOOP_FAKE picks what it does:
-ok          run 1 writes tests/cases/loop_nodes.txt, run 2 prints tests/cases/loop_run2.log;
-tran_stops  run 1 logs "timestep too small" and writes its nodes file of the stop time, exit 0;
-exit_1      run 1 exits 1;
-no_nodes    run 1 writes no nodes file;
-early       run 1 writes loop_nodes_early.txt (recorded at 10 us);
-short       run 2 prints vo_err_mv twice only.
+with wrnodev is a settling run, a deck with the control part "unity gain" the unity-gain state's
+measuring run, others the amplify state's. LOOP_FAKE picks what it does:
+ok          settling runs write tests/cases/loop_nodes.txt, the measuring runs print
+            tests/cases/loop_run2.log (amplify) and loop_run3.log (unity gain);
+tran_stops  settling runs log "timestep too small" and writes its nodes file of the stop time, exit 0;
+exit_1      settling runs exit 1;
+no_nodes    settling runs write no nodes file;
+early       settling runs write loop_nodes_early.txt (recorded at 10 us);
+short       the amplify run prints vo_err_mv twice only;
+az_fails    the unity-gain run exits 1;
+az_twice    the unity-gain run prints the amplify run's figures too.
 Each run appends its folder to $LOOP_FAKE_CALLS."""
 import os
 import shutil
@@ -29,6 +33,17 @@ if "wrnodev" in deck:
     elif mode not in ("no_nodes",):
         shutil.copy(os.path.join(CASES, "loop_nodes.txt"), "loop_nodes.txt")
     print("Note: Simulation executed from .control section")
+    sys.exit(0)
+if "* PART unity gain" in deck:
+    if mode == "az_fails":
+        print("Error: no convergence in op")
+        sys.exit(1)
+    with open(os.path.join(CASES, "loop_run3.log")) as handle:
+        text = handle.read()
+    if mode == "az_twice":
+        with open(os.path.join(CASES, "loop_run2.log")) as handle:
+            text += handle.read()
+    print(text, end="")
     sys.exit(0)
 with open(os.path.join(CASES, "loop_run2.log")) as handle:
     text = handle.read()
