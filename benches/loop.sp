@@ -22,8 +22,8 @@ it 0 vfa dc 0 ac 0
 * open. A keeper (vdd in series with rkeep) across each capacitor holds vdd at DC. 1 Gohm let the
 * leakage at ff_hot (about 0.8 nA) pull a boost down to 0.43 V; 10 Mohm drops it by about 8 mV.
 * Open at the loop's frequencies: with Cb (10u x 10u cmim, about 150 fF) the corner is
-* 1/(2 pi 10M 150f) = 0.11 MHz, 170 times under the 18.8 MHz unity gain; there Cb is 56 kohm,
-* so the keeper shunts it by 0.6 %.
+* 1/(2 pi 10M 150f) = 0.11 MHz, 60 times under the loop's lowest unity gain (6.8 MHz, ss_cold,
+* slow range); there Cb is 160 kohm, so the keeper shunts it by 1.6 %.
 vkxaext kxaext xa.xmdac.ext_b dc {vdd} pwl(0 0 1u {vdd})
 rkxaext kxaext xa.xmdac.ext_t {rkeep}
 vkxaloop kxaloop xa.xmdac.loop_b dc {vdd} pwl(0 0 1u {vdd})

@@ -162,7 +162,7 @@ class Bench(unittest.TestCase):
         self.assertIn(" taz=5u", self.read("settle_az", "run.sp"))
 
     def test_failed_unity_gain_run_fails(self):
-        for mode in ("az_fails", "az_twice"):
+        for mode in ("az_fails", "az_twice", "az_no_op"):
             with self.subTest(mode=mode):
                 code, out, err = self.main(LOOP_FAKE=mode)
                 self.assertEqual(code, 1)

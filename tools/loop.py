@@ -53,8 +53,10 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 RECORDED = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$")
 # marks of a run that stopped, looked for in every line: ngspice's stderr and stdout share the log,
-# and a device's warning can run into the same line (modelparams.failed_run skips warning lines)
-STOPPED = ("timestep too small", "simulation(s) aborted")
+# and a device's warning can run into the same line (modelparams.failed_run skips warning lines);
+# after its last resort, source stepping, fails ngspice goes on to the AC analysis from the point
+# where Newton's method stopped (the unity-gain state at ss_cold read -78 dB at 10 Hz so)
+STOPPED = ("timestep too small", "simulation(s) aborted", "source stepping failed")
 
 
 class LoopError(Exception):

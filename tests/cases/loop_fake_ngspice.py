@@ -10,7 +10,8 @@ no_nodes    settling runs write no nodes file;
 early       settling runs write loop_nodes_early.txt (recorded at 10 us);
 short       the amplify run prints vo_err_mv twice only;
 az_fails    the unity-gain run exits 1;
-az_twice    the unity-gain run prints the amplify run's figures too.
+az_twice    the unity-gain run prints the amplify run's figures too;
+az_no_op    the unity-gain run logs a failed source stepping, prints its figure and exits 0.
 Each run appends its folder to $LOOP_FAKE_CALLS."""
 import os
 import shutil
@@ -40,6 +41,8 @@ if "* PART unity gain" in deck:
         sys.exit(1)
     with open(os.path.join(CASES, "loop_run3.log")) as handle:
         text = handle.read()
+    if mode == "az_no_op":
+        text = "Warning: source stepping failed\n" + text
     if mode == "az_twice":
         with open(os.path.join(CASES, "loop_run2.log")) as handle:
             text += handle.read()

@@ -148,6 +148,18 @@ schematic at the corner named.
   only partly on at DC by its 1 Gohm keeper against the hot leakage (that level read 68.3 deg
   before the guard, the figure of the CI run of ce50c5b); (c) at ss_bcs_cold boost_v is -0.47 V
   at every level, a bootstrap of the amplify state off (DR21).
+- **The loop bench's unity-gain state at ss_cold, fast range, and its boost at ff_hot.** (a) A
+  second settling transient of the unity-gain state (sample, amplify, sample: taz at half its
+  length, no current into the summing node), its last point as the nodesets of a run of the deck's
+  unity-gain part alone, still failed gmin and source stepping; ngspice then ran the AC analysis
+  from where Newton's method stopped (-78 dB at 10 Hz) and only the measure's failure stopped the
+  bench. Cause: in that state B amplifies, and B's summing node had no DC path but the 1 pA/V
+  shunt, so B's op-amp sat open-loop at DC. rdcb (rdc from vob to B's summing node, shorted by B's
+  reset switch in the amplify state) closes it: 61.4 deg at ss_cold, fast range. tools/loop.py now
+  fails a run whose log says source stepping failed. (b) The 1 Gohm keepers let the leakage at
+  ff_hot pull a closed switch's boost to 0.43 V; 10 Mohm keepers (corner 0.11 MHz with the
+  150 fF bootstrap capacitor, 60 times under the lowest unity gain, 6.8 MHz at ss_cold in the
+  slow range) hold 1.26 V of 1.32 V.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
