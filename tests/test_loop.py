@@ -223,6 +223,11 @@ class Bench(unittest.TestCase):
                 self.assertEqual(sorted(self.called()), [os.path.join(self.run_dir, "settle"),
                                                          os.path.join(self.run_dir, "settle_az")])
 
+    def test_failed_op_of_the_amplify_run_shows_in_its_levels(self):
+        code, out, _ = self.main(LOOP_FAKE="amp_no_op")
+        self.assertEqual(code, 0)
+        self.assertIn("vo_err_mv = 40\n", out)
+
     def test_short_second_run_fails(self):
         code, out, _ = self.main(LOOP_FAKE="short")
         self.assertEqual(code, 1)

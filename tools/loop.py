@@ -53,10 +53,13 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 RECORDED = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$")
 # marks of a run that stopped, looked for in every line: ngspice's stderr and stdout share the log,
-# and a device's warning can run into the same line (modelparams.failed_run skips warning lines);
+# and a device's warning can run into the same line (modelparams.failed_run skips warning lines)
+STOPPED = ("timestep too small", "simulation(s) aborted")
 # after its last resort, source stepping, fails ngspice goes on to the AC analysis from the point
-# where Newton's method stopped (the unity-gain state at ss_cold read -78 dB at 10 Hz so)
-STOPPED = ("timestep too small", "simulation(s) aborted", "source stepping failed")
+# where Newton's method stopped (the unity-gain state at ss_cold read -78 dB at 10 Hz so); the
+# unity-gain run has no DC level to show it, so there the mark fails the run. The amplify run's
+# levels show a missed point in vo_err_mv (and then give no margin).
+NO_OP = "source stepping failed"
 
 
 class LoopError(Exception):
@@ -360,6 +363,9 @@ def run(folder, environ):
             handle.write(text)
 
     amplify, az = run_pair([(folders[part][1], part_deck(lines, part)) for part in PARTS], netlist)
+    for line in az.splitlines():
+        if NO_OP in line.lower():
+            raise LoopError(f"the unity-gain state has no operating point: {line.strip()[:160]}")
     found = figures(amplify)
     found.update(figures(az, AZ_COUNTS, {}))
     # tools/plots.py reads every curve from the bench's folder

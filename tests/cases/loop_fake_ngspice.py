@@ -9,6 +9,7 @@ exit_1      settling runs exit 1;
 no_nodes    settling runs write no nodes file;
 early       settling runs write loop_nodes_early.txt (recorded at 10 us);
 short       the amplify run prints vo_err_mv twice only;
+amp_no_op   the amplify run logs a failed source stepping (its levels still print);
 az_fails    the unity-gain run exits 1;
 az_twice    the unity-gain run prints the amplify run's figures too;
 az_no_op    the unity-gain run logs a failed source stepping, prints its figure and exits 0.
@@ -50,6 +51,8 @@ if "* PART unity gain" in deck:
     sys.exit(0)
 with open(os.path.join(CASES, "loop_run2.log")) as handle:
     text = handle.read()
+if mode == "amp_no_op":
+    text = "Warning: source stepping failed\n" + text
 if mode == "short":
     text = text.replace("vo_err_mv = 4.0000000000e+01\n", "")
 print(text, end="")

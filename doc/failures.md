@@ -156,7 +156,9 @@ schematic at the corner named.
   bench. Cause: in that state B amplifies, and B's summing node had no DC path but the 1 pA/V
   shunt, so B's op-amp sat open-loop at DC. rdcb (rdc from vob to B's summing node, shorted by B's
   reset switch in the amplify state) closes it: 61.4 deg at ss_cold, fast range. tools/loop.py now
-  fails a run whose log says source stepping failed. (b) The 1 Gohm keepers let the leakage at
+  fails the unity-gain run if its log says source stepping failed; applied to every run, the mark
+  also stopped the planted fault's runs at tt and ss_cold, fast range (a reversed-current level
+  fails source stepping there), before they printed the levels whose vo_err_mv shows the fault. (b) The 1 Gohm keepers let the leakage at
   ff_hot pull a closed switch's boost to 0.43 V; 10 Mohm keepers (corner 0.11 MHz with the
   150 fF bootstrap capacitor, 60 times under the lowest unity gain, 6.8 MHz at ss_cold in the
   slow range) hold 1.26 V of 1.32 V.
