@@ -135,9 +135,49 @@ schematic at the corner named.
   and range read 75 to 91 deg. But in the sign-off run of a clean clone the same deck left the
   0.6 V level 210 to 250 mV off at ss_cold in both ranges and at tt in the slow range: the state the
   transient leaves after 5 us is not an operating point, and it moved with small changes of the
-  netlist (the comparator's filter resistors split into segments). The loop bench is back on
+  netlist (the comparator's filter resistors split into segments). The loop bench went back to
   Newton's method with gmin stepping (1 Gohm path and keepers), which is exact where it converges,
-  and ss_cold stays open in signoff/pending.
+  and ss_cold stood open until the two runs below.
+- **Loop bench at ss_cold closed by two runs (DR22).** The loop bench is a command bench,
+  tools/loop.py: a transient from uic of the deck with the summing node's path and the keepers at
+  1 Mohm writes its last point (wrnodev), and the deck as it stands solves from those values as
+  .nodeset lines with a 1 pA/V shunt on every node (rshunt 1e12) by Newton's method. The first
+  cut read 85.5 and 84.5 deg at 0.6 and 0.85 V at tt in the fast range, against 77.9 and 77.1 deg
+  from the one-run deck: the transient closed every switch at t = 0 with the supply already up,
+  and B's sampling bootstrap came up off (gate 0.67 V, its plate 0.68 V), a second state of its
+  turn-on that the nodesets carried into the operating point; B's Cs did not load voa, so the loop
+  was another circuit's. The supply, clock and keeper sources now carry a pwl that only the
+  transient takes (dc values for DC and AC): the supply ramps in 1 us and A samples until 3 us,
+  so each bootstrap charges open and closes on an edge. The same levels then read 78.2, 77.6 and
+  76.7 deg, 0.4 deg under the one-run deck, whose operating point had latched A's upper decision
+  (D = +1, Cs on vrefp) where the settled state starts with both decisions low. With 10 ns clock
+  edges, though, A's Cf-to-vf bootstrap stayed off at ss_cold in the slow range (fb_g 0.22 V,
+  fb_p 1.07 V: the enabling NMOS lost to the keeper PMOS, the race of DR21) and the loop read
+  46.4 to 47.7 deg at a 0.09 MHz crossing. The edges are now 0.2 ns with 2 ns between ck1
+  falling and ck2 rising, as the clock generator gives them: 77.0 to 78.8 deg there. The deck now
+  prints boost_v, the least gate-over-input of the three bootstrapped switches closed in the
+  amplify state, and gives a level no margin (pm_deg = 0) below vdd/2, as it does a missed level.
+  Open with these edges: (a) at ss_cold in the fast range (and at the ss_bcs_cold crossing) the
+  unity-gain state's operating point, solved from the amplify state's nodesets, fails gmin and
+  source stepping, its measure fails and the run with it (with the 10 ns edges it had converged,
+  61.5 deg); (b) at ff_hot the 0.85 V level reads boost_v 0.43 V in both ranges, a switch held
+  only partly on at DC by its 1 Gohm keeper against the hot leakage (that level read 68.3 deg
+  before the guard, the figure of the CI run of ce50c5b); (c) at ss_bcs_cold boost_v is -0.47 V
+  at every level, a bootstrap of the amplify state off (DR21).
+- **The loop bench's unity-gain state at ss_cold, fast range, and its boost at ff_hot.** (a) A
+  second settling transient of the unity-gain state (sample, amplify, sample: taz at half its
+  length, no current into the summing node), its last point as the nodesets of a run of the deck's
+  unity-gain part alone, still failed gmin and source stepping; ngspice then ran the AC analysis
+  from where Newton's method stopped (-78 dB at 10 Hz) and only the measure's failure stopped the
+  bench. Cause: in that state B amplifies, and B's summing node had no DC path but the 1 pA/V
+  shunt, so B's op-amp sat open-loop at DC. rdcb (rdc from vob to B's summing node, shorted by B's
+  reset switch in the amplify state) closes it: 61.4 deg at ss_cold, fast range. tools/loop.py now
+  fails the unity-gain run if its log says source stepping failed; applied to every run, the mark
+  also stopped the planted fault's runs at tt and ss_cold, fast range (a reversed-current level
+  fails source stepping there), before they printed the levels whose vo_err_mv shows the fault. (b) The 1 Gohm keepers let the leakage at
+  ff_hot pull a closed switch's boost to 0.43 V; 10 Mohm keepers (corner 0.11 MHz with the
+  150 fF bootstrap capacitor, 60 times under the lowest unity gain, 6.8 MHz at ss_cold in the
+  slow range) hold 1.26 V of 1.32 V.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
