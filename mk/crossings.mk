@@ -1,7 +1,7 @@
-# crossings: each block's shortest bench, the stress bench and the residue bench at the crossings of
+# crossings: each block's shortest bench, the stress, residue and convert benches at the crossings of
 # mk/crossings.toml, outside CI; tools/crossings.py writes doc/crossings.md from the runs, misses too
 CROSSINGS := ss_bcs_cold ff_wcs_low_hot ff_wcs_cold
-CROSSING_BENCHES := clkgen comparator switch bias startup loop stress residue
+CROSSING_BENCHES := clkgen comparator switch bias startup loop stress residue convert
 
 .PHONY: crossings
 crossings: all

@@ -8,8 +8,9 @@ import sys
 HEADER = """# Crossings
 
 Written by tools/crossings.py from `make crossings`, which runs the sign-off configuration's block
-benches (clkgen, comparator, switch, bias, startup, loop), the stress bench and the residue bench
-on the schematic at the crossings of mk/crossings.toml, outside CI and without mismatch samples.
+benches (clkgen, comparator, switch, bias, startup, loop), the stress bench, the residue bench and
+the whole converter's staircase in both ranges (convert) with the extracted half at the crossings of
+mk/crossings.toml, outside CI and without mismatch samples.
 Each table is signoff sim's own for that crossing; a row reads met or missed against the
 specification's limit or the project's own.
 """

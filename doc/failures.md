@@ -41,22 +41,24 @@ schematic at the corner named.
   Half-size dummies driven the other way bring it to +0.6 to +3 mV.
 - **Half B's mux never switched.** With selin tied low, a mux closed in every phase never recharges its
   bootstrap capacitor. The mux is open while pa is high, when nothing reads vs.
-- **The Cf-to-vf bootstraps never turn on at ss with bcs passives, 1.08 V, -20 C (DR21; not mended
-  yet).** The short residue bench shows it in 3.5 min against the convert bench's 20 (extracted
-  halves, `signoff sim mk/crossings.toml residue --corner ss_bcs_cold --samples 0`, commit e82d47f
-  with the gate probes of benches/residue.sp): fb_g of both halves stays at 0.00 to 0.06 V in every
-  amplify phase (least overdrive -1.02 V in A, -1.04 V in B, tools/boost.py), voa and vob go to
-  1.06 V and the residue error reads 140.7 % of full scale. The other switches turn on there, but
-  the gates rise about 2.5 ns after the edge and sit only 0.71 to 0.78 V over their inputs
-  (smp_b 0.711 V, loop_b 0.747 V, smp_a 0.769 V, ext_a 0.782 V), against about 0.93 V on the
-  schematic (0.41 kohm on the switch bench): the extracted gate node is about a fifth of Cb
-  (Cb vdd - Cg vin over Cb + Cg fits 0.82 V at 0.355 V and 0.78 V at 0.845 V). Cause of the
-  turn-on failure as probed in DR21: XMnp_* (0.5 um) pulls p only to 0.64 V against the keeper
-  XMpp_* (0.3 um, its gate at g, kicked below ground by the phase edge) before XMnb2_* lets b go,
-  and b then charges through XMnp_*. Fix to be made: a stronger XMnp_* against a longer keeper,
-  a longer hold of b, and the edb and en tracks moved off the g track in layout/mdac.tcl.
-  At ss_cold the Cf gates do rise, but reach only 0.67 V (B) and 0.69 V (A) over vf, the least
-  of the six (mux and sampling gates 0.81 to 0.83 V; tt 0.90 V, ff_hot 0.96 V).
+- **The Cf-to-vf bootstraps never turned on at ss with bcs passives, 1.08 V, -20 C (DR21).** The
+  short residue bench shows it in 3.5 min against the convert bench's 20 (extracted halves,
+  `signoff sim mk/crossings.toml residue --corner ss_bcs_cold --samples 0`, commit 6decc53 with the
+  gate probes of benches/residue.sp): fb_g of both halves stayed at 0.00 to 0.06 V in every amplify
+  phase (least overdrive -1.02 V in A, -1.04 V in B, tools/boost.py), voa and vob went to 1.06 V and
+  the residue error read 140.7 % of full scale; at ss_cold the Cf gates rose late, 0.67 V (B) and
+  0.69 V (A) over vf. Cause: the bottom plate b is held low at turn-on by XMnb2_* only for the delay
+  of two slow inverters (L 0.3 um, about 0.15 ns). XMnp_* pulls p down against the keeper XMpp_*
+  from b, so once b is let go it charges through XMnp_* (0.47 to 0.58 V), XMnp_* loses its drive and
+  p stops at 0.64 V, above what turns XMpt_* on: the bootstrap settles in its off state. With b held
+  at ground XMnp_* (0.5 um) wins against the 0.3 um keeper by a wide margin, so the fix is a longer
+  hold rather than a new ratio: both slow inverters of all four bootstraps at L = 1 um (schematic and
+  layout/mdac.tcl; the second inverter moves right by what the first grows, and the long gates'
+  contact heads get their notch filled). Extracted, no samples, circuit of c993ec2: ss_bcs_cold
+  residue 0.079 %, least overdrive 0.753 V (Cf gates 0.80 V); ss_cold 0.160 %, 0.803 V.
+  signoff/half.toml passes (DRC, LVS, couplings). The same change leaves the bootstraps whose phase
+  is held high through the reset (A's Cf-to-vf, B's sampling) on from the operating point, where
+  before they sat off for the whole reset (fb_g 0.10 V, smp_g 0.07 V at tt).
 
 ## Comparator
 - **Kickback flipped decisions.** Once pse falls the plates float with the summing node and vs is light;
@@ -320,3 +322,28 @@ schematic at the corner named.
   converter holds 1.0 V; |Vgd| 1.461 V, |Vds| 1.557 V; codes 0 and 255 at the two levels and the
   right codes after them, ready 2.317 us. Cause not yet found (the bootstrap's gate rides on a vf
   or cfb node pushed beyond the range); not fixed, other corners not run.
+- **The first code after the reset read 1 LSB low (DR23).** Fast range, tt, extracted half, the
+  convert deck cut to three conversions with probes (reset 10 us): the first residue of the first
+  conversion is 2.2 mV below its ideal value, against 0.5 to 0.75 mV in the later ones, and code 3
+  is read for a level 0.5 LSB inside code 4. Two causes were found. (a) The bootstraps whose phase is
+  held high through the reset (A's Cf-to-vf on ck2, B's sampling switch) came out of the operating
+  point in their off state and stayed there, with no edge to turn them on; the lengthened hold of
+  DR21 mends it (they sit on through the reset), and the first error falls to 1.5 mV and the first
+  code reads 4. (b) Half A's op-amp still goes to 1.197 V in the one phase between the fall of REST
+  and phase 1: as ck1e falls, A's comparators fire on vs, which floats near 0 V through the reset
+  (A's mux is open while A is not sampling), so A's DAC takes D = -1 and the op-amp rails; it has
+  recovered to within 0.6 mV of VX at the end of phase 1, and that 0.6 mV of stored offset is the
+  1 mV left in the first residue. Not mended yet: a rest state in which the comparators do not fire
+  at the release, or the half's DAC is held at D = 0 for that phase.
+- **xtrtol 7 stopped the convert deck at ss_cold in both ranges.** With the XSPICE default trtol
+  restored (`set xtrtol=7`, half the time points at tt with every code the same), the fast range at
+  ss_cold stopped at 23.94 us ("timestep too small" at xadc.xclk.phb) and the slow range's transient
+  operating point failed (signoff sim of the decks of 9294d4b). The convert deck is back on trtol 1.
+
+## Model
+- **The model counted settling twice (DR24).** tools/modelparams.py fitted gain, dac and offset to
+  the residues read at the converter's time, which already hold the settling error, and
+  model/half.sv then took settle x (r - vx) off again. The fit now takes each read back along the
+  measured settling, vx + (read - vx) / (1 - settle), and settle is read at the same time as the
+  residues; tests/test_modelparams.py (OnePole) runs model/half.sv in Icarus on a one-pole half that
+  settles to 1e-2 at the converter's time and matches the table within 1e-4 of the step.
