@@ -55,7 +55,9 @@ schematic at the corner named.
   hold rather than a new ratio: both slow inverters of all four bootstraps at L = 1 um (schematic and
   layout/mdac.tcl; the second inverter moves right by what the first grows, and the long gates'
   contact heads get their notch filled). Extracted, no samples, circuit of c993ec2: ss_bcs_cold
-  residue 0.079 %, least overdrive 0.753 V (Cf gates 0.80 V); ss_cold 0.160 %, 0.803 V.
+  residue 0.079 %, least overdrive 0.753 V (Cf gates 0.80 V), and the staircase converts every
+  step right in the fast range (INL 0 LSB, 205.3 uW; `signoff sim mk/crossings.toml convert`);
+  ss_cold 0.160 %, 0.803 V.
   signoff/half.toml passes (DRC, LVS, couplings). The same change leaves the bootstraps whose phase
   is held high through the reset (A's Cf-to-vf, B's sampling) on from the operating point, where
   before they sat off for the whole reset (fb_g 0.10 V, smp_g 0.07 V at tt).
