@@ -72,10 +72,11 @@ the specification and of the project's own, with its bench, is in the datasheet,
 | ready: first right code after a 1 us / 100 us supply ramp, reset released at its end (own) | <= 10 us | 2.32 / 1.32 us | 2.32 / 1.32 us | 2.32 / 1.32 us | extracted, stress |
 | ready: wrong codes over fast, slow, fast conversions with FAST and the clock switched; longest time to a right code (own) | 0 | 0; 4.5 us | 0; 4.5 us | 0; 4.5 us | extracted, ready |
 
-The op-amp's loop margin at ss_cold has no figure: the loop bench finds no DC operating point of
-the half in its amplify state there (four attempts in doc/failures.md); it stands open in
-signoff/pending with the row of the loop's DC levels and the fault aimed at it. The converter's
-transient benches all run at ss_cold. The staircase INL comes in whole codes (the converter's own
+The op-amp's loop margin is measured at every corner and range by the loop bench's four ngspice
+runs (tools/loop.py): each state is settled by a transient and then solved by Newton's method from
+those node voltages. Over-range inputs (0.1 V and 1.0 V) drive the Cf-to-vf switch's gate-source
+voltage to 1.70 V at tt and 1.96 V at ff_hot, over the 1.65 V row; that row stands open in
+signoff/pending. The staircase INL comes in whole codes (the converter's own
 offset of about half an LSB puts some levels on code edges); the datasheet gives DNL and INL from
 code transitions too: the model's ramp over every code at each corner (largest DNL 0.13 LSB,
 INL 0.16 LSB, no missing code) and transistor runs at 0.5 LSB steps across codes 96 and 160 (edges
@@ -130,8 +131,10 @@ edge until the middle of phase 8, and must then be steady through the end of pha
 REST is high while RST_N is low and until one clock before the first phase 1. It holds both early
 clocks high, so both op-amps sit in unity gain and neither summing node is left floating; without it
 a half that waits in its amplify state rails its op-amp. The clock must run while RST_N is low.
-After power-up, RST_N is held low for 10 us after the supply is up; the first code after that is
-right. FAST and the clock frequency change together on the rising edge that starts a phase 1;
+After power-up, RST_N is held low for 10 us after the supply is up. The first code after that is
+right at tt in a three-conversion probe, with about 0.25 LSB less margin than later codes, because
+half A's op-amp rails in the phase between the fall of REST and phase 1 (signoff/pending,
+rest_release_rail). FAST and the clock frequency change together on the rising edge that starts a phase 1;
 every conversion on both sides of the change is right at every corner (ready bench, row
 ready_switch). The op-amp's sink gates settle through their 100 kohm filter in about 1.5 us after
 FAST changes; the nulling device's replica sits on the same filtered line, so the compensation

@@ -55,6 +55,13 @@ change on 8 cores, every bench in parallel. The budget is 200 core-minutes for a
 | edges (14 conversions, fast range; no row, so `signoff run` leaves it out) | | | 9.2 min at tt with tc/25 on a quiet machine; 14.4 to 15.6 min with tc/30 at the three corners beside another sign-off run (`signoff sim` runs) |
 | whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 441 core-min of ngspice in signoff/adc.toml and 4 in signoff/half.toml; `.ci/run` took 60 min of wall time on 8 cores |
 
+The clean-clone run of 08f594e (`.ci/run`, empty HOME, 8 cores, beside three or four `signoff sim`
+runs of this change's work) took 80 min of wall time and 633 core-minutes of ngspice in
+signoff/adc.toml: convert 30.2 to 36.4 min a run, agree up to 32.3 min, loop (four runs) up to
+2.3 min with no time-out, comparator 2.1 to 2.6 min. The lever found in the counts, ngspice's
+trtol of 1 with XSPICE devices (xtrtol 7: half the time points, same codes at tt), stopped both
+convert ranges at ss_cold and is withdrawn (doc/failures.md); the 30-minute aim is not met.
+
 Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
 
 | deck | codes | INL |
