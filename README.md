@@ -58,7 +58,7 @@ the specification and of the project's own, with its bench, is in the datasheet,
 | power, fast range | <= 3500 uW at tt | 247.0 uW | 163.4 uW | 395.8 uW | extracted, convert |
 | power, slow range (stretch) | <= 600 uW at tt | 67.6 uW | 44.8 uW | 109.5 uW | extracted, convert |
 | residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.153 % (sample 8) | | | extracted, residue |
-| op-amp loop phase margin, fast / slow range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 77.1 / 78.9 deg | no operating point, open | 68.3 / 81.1 deg | extracted, loop |
+| op-amp loop phase margin, fast / slow range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 76.7 / 78.7 deg | 76.4 / 77.0 deg | 74.4 / 81.8 deg | extracted, loop (clean-clone run of 08f594e) |
 | bias currents off their ratio, worst of 20 mismatch samples | <= 4 % | 2.19 % | | | schematic biasgen, bias |
 | range ratio | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.877 to 3.980 | schematic biasgen, bias |
 | reference current at 95 % after a 1 us / 100 us supply ramp | <= 2 us | 0.66 / 0 us | 0.80 / 0 us | 0.49 / 0 us | schematic biasgen, startup |
