@@ -335,8 +335,13 @@ schematic at the corner named.
   and phase 1: as ck1e falls, A's comparators fire on vs, which floats near 0 V through the reset
   (A's mux is open while A is not sampling), so A's DAC takes D = -1 and the op-amp rails; it has
   recovered to within 0.6 mV of VX at the end of phase 1, and that 0.6 mV of stored offset is the
-  1 mV left in the first residue. Not mended yet: a rest state in which the comparators do not fire
-  at the release, or the half's DAC is held at D = 0 for that phase.
+  1 mV left in the first residue. Not mended on main yet. Tried on a branch: REST registered so that
+  it falls on the edge that starts phase 1 (`rest <= ~rst_q_n` in a flop set by RST_N), so both
+  op-amps stay in unity gain through the wait and A's comparators never fire on the open mux; the
+  three-conversion probe at tt then gives a first residue 0.58 mV low, as the later ones (0.5 to
+  0.6 mV), and seq_bench, seq_reset and the tests pass with seq_bench counting phase 1 from the
+  fall of REST. The convert, ready and stress benches and the flow were not run on it, and the
+  README's port timing (REST falls a clock before phase 1) would change with it.
 - **xtrtol 7 stopped the convert deck at ss_cold in both ranges.** With the XSPICE default trtol
   restored (`set xtrtol=7`, half the time points at tt with every code the same), the fast range at
   ss_cold stopped at 23.94 us ("timestep too small" at xadc.xclk.phb) and the slow range's transient
