@@ -27,8 +27,9 @@ table it takes:
   three phases instead of one; it is measured before the fit. A line through its output from 1.5
   phases on is the settled value (the held output drifts slowly); the times after which the error
   against it stays below 0.1 % and 0.01 % of the step give the time constant of the settling's
-  tail, and the fraction left at the converter's time (where the residues are read) is 0.01 % times exp(-(time from the 0.01 % point) / tau), negative where
-  the tail comes from beyond the final value. The time constant is printed too (settle_tau_a_ns);
+  tail, and the fraction left at the converter's time (where the residues are read) is 0.01 %
+  times exp(-(time from the 0.01 % point) / tau), negative where the tail comes from beyond the
+  final value. The time constant is printed too (settle_tau_a_ns);
   if the error is still above 0.01 % at the converter's time, the fraction is read there directly
   and no time constant is printed.
 
