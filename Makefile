@@ -51,7 +51,7 @@ check: all test
 # the main job: the 32-step staircase through the whole converter at typical, fast range
 convert-tt: all
 	signoff sim signoff/adc.toml convert --corner tt --at fast=1
-	@cat build/signoff/adc.sim.convert/spec/convert/tt_fast_1*/post.log
+	@cat build/signoff/adc.sim.convert/spec/convert/tt_fast_1*/command.log
 
 clean:
 	rm -rf build

@@ -9,8 +9,10 @@
 .param trst={(nrst+0.25)*tc}
 .param tfirst={(nrst+2.5)*tc}
 .param tstop={tfirst+259*tc}
-* step limit tc/30: with tc/25 the fast range at ss_cold stopped at 20.33 us ("timestep too small", doc/failures.md)
-.param tstep={tc/30}
+* step limit tc/32: the fast range at ss_cold stopped at 20.33 us with tc/25 and, once REST fell on
+* the phase-1 edge (DR23), at 42.45 us with tc/30 ("timestep too small", a NaN of the PSP model's
+* Newton iterates, DR30 in doc/failures.md); tc/32 and tc/36 ran through there with the same codes
+.param tstep={tc/32}
 .include ../spice/adc.spice
 .include ../spice/sequencer.spice
 .include ../build/benches/staircase.spice

@@ -151,7 +151,7 @@ module seq_bench;
   end
 
   // ------------------------------------------------------------ port timing against the README
-  // Phase 1 starts on the rising edge one clock after REST falls; the bench counts phases itself.
+  // Phase 1 starts on the rising edge on which REST falls; the bench counts phases itself.
   // Each half clock is checked in its middle: "a" is the half after the rising edge, "b" the half
   // after the falling edge.
   int  phase = 0;                       // 1..8, 0 while waiting
@@ -168,15 +168,16 @@ module seq_bench;
     end else if (phase != 0) begin
       if (phase == 8) done++;
       phase = phase % 8 + 1;
-    end else if (rest_fell) begin
-      phase = 1;
     end
   end
   always @(negedge clk) t_fall = $realtime;
 
+  // REST's fall comes after this edge's block above (a flop's output), so phase 1 is counted here
   always @(negedge rest) if (rst_n) begin
     if ($realtime != t_rise) fail("REST fell off a rising edge");
+    if (rest_fell) fail("REST fell twice without a reset");
     rest_fell = 1'b1;
+    phase = 1;
   end
 
   function automatic void expect_bit(input logic got, input bit want, input string name,

@@ -82,7 +82,8 @@ module seq_reset;
   end
 
   // ------------------------------------------------------------ phases, as the README gives them
-  // phase 1 starts on the rising edge one clock after REST falls
+  // phase 1 starts on the rising edge on which REST falls (counted where REST falls, after the
+  // edge's block below)
   int  phase = 0;
   int  conversions = 0;                  // phase 8 ended since the last release
   bit  rest_fell = 1'b0;
@@ -95,12 +96,13 @@ module seq_reset;
     end else if (phase != 0) begin
       if (phase == 8) conversions++;
       phase = phase % 8 + 1;
-    end else if (rest_fell) begin
-      phase = 1;
     end
     if (rst_n === 1'b1 && valid === 1'b1) n_valid++;
   end
-  always @(negedge rest) if (rst_n === 1'b1) rest_fell = 1'b1;
+  always @(negedge rest) if (rst_n === 1'b1) begin
+    rest_fell = 1'b1;
+    phase = 1;
+  end
 
   int  n_resets = 0;
   int  n_unknown;

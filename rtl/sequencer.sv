@@ -8,7 +8,7 @@ module sequencer (
   input  logic       dnb,    // half B's latch: D = -1
   output logic       ph,     // high in phases 1 3 5 7 (ck1), low in 2 4 6 8 (ck2)
   output logic       selin,  // A's mux on VIN: from mid phase 8 to mid phase 2
-  output logic       rest,   // both op-amps in unity gain: high in reset, falls a clock before phase 1
+  output logic       rest,   // both op-amps in unity gain: high in reset, falls on the edge that starts phase 1
   output logic [7:0] code,   // result of the previous conversion
   output logic       valid,  // one clock, phase 2, on the rising edge that updates code
   // One clock from the falling edge in mid phase 2 (D1 captured, SELIN falls) to mid phase 3.
@@ -37,8 +37,14 @@ module sequencer (
   assign rst_q_n = rst_sync[1];
 
   // a half that waits in its amplify state has a summing node with no DC path, and its op-amp
-  // would rail; rest holds both summing switches closed until the clock before phase 1
-  assign rest = ~rst_q_n;
+  // would rail; rest holds both summing switches closed through the wait in phase 8 and falls on
+  // the edge that starts phase 1. Released a clock earlier, the wait's ck1e fall let A's
+  // comparators fire on the open mux's floating vs, A's DAC took D = -1 and its op-amp railed,
+  // leaving 0.6 mV in the first residue (DR23, doc/failures.md).
+  // rest is a flop on rst_q_n's own reset, so rst_q_n is never also sampled as data
+  always_ff @(posedge clk or negedge rst_q_n)
+    if (!rst_q_n) rest <= 1'b1;
+    else          rest <= 1'b0;
 
   // rising edge: phase count, PH, and the result of the conversion that ended with phase 8
   always_ff @(posedge clk or negedge rst_q_n)

@@ -128,7 +128,7 @@ module sequencer_tb;
   always @(posedge ph) if (rst_n && tb_phase == 0 && $realtime == t_pos) begin
     tb_phase = 1;
     check(selin === 1'b1, "SELIN not high when the first phase 1 starts");
-    check(t_rest_fall == $realtime - TCLK, "REST did not fall one clock before the first phase 1");
+    #1 check(t_rest_fall == t_pos, "REST did not fall on the edge that starts the first phase 1");
   end
 
   // REST holds both op-amps in unity gain while the sequencer waits, and falls on a rising edge

@@ -8,6 +8,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import loop  # noqa: E402
+import modelparams  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -73,6 +74,20 @@ class Figures(unittest.TestCase):
                        text.replace("vo_v = 5.9995570000e-01", "vo_v = 0.6x")):
             with self.assertRaises(loop.LoopError):
                 loop.figures(broken)
+
+    def test_figure_split_by_a_note_fails(self):
+        # tests/cases/loop_run2_split.log: the second boost_v split by stderr notes as the faulty
+        # deck's log at ss_cold, fast range was ("boost_v = 1.079503489Note: vdd: ...")
+        with self.assertRaisesRegex(loop.LoopError, "garbled boost_v"):
+            loop.figures(case("loop_run2_split.log"))
+        # a figure printed only where a level was met (up to three times) fails too when split
+        text = case("loop_run2.log").replace("ugf_mhz = 1.8557620000e+01\n",
+                                             "ugf_mhz = 1.85576Note: vdd: dc value used\n20000e+01\n")
+        with self.assertRaisesRegex(loop.LoopError, "garbled ugf_mhz"):
+            loop.figures(text)
+        text = case("loop_run3.log").replace("pm_az_deg = 6.1504500000e+01\n", "pm_az_deg = 6.15Note: x\n04500000e+01\n")
+        with self.assertRaisesRegex(loop.LoopError, "garbled pm_az_deg"):
+            loop.figures(text, loop.AZ_COUNTS, {})
 
 
 class Bench(unittest.TestCase):
@@ -227,6 +242,31 @@ class Bench(unittest.TestCase):
         code, out, _ = self.main(LOOP_FAKE="amp_no_op")
         self.assertEqual(code, 0)
         self.assertIn("vo_err_mv = 40\n", out)
+
+    def test_stderr_notes_leave_the_figures_whole(self):
+        # the stand-in writes a note on stderr before each piece of stdout; under stdbuf -oL the
+        # pieces are lines, and the figures are those of loop_run2.log and loop_run3.log
+        code, out, err = self.main(LOOP_FAKE="notes")
+        self.assertEqual((code, err), (0, ""))
+        self.assertEqual(out.count("boost_v = "), 3)
+        self.assertIn("boost_v = 1.078\n", out)
+        self.assertIn("vo_err_mv = 0.04431926\n", out)
+        self.assertIn("pm_az_deg = 61.5045\n", out)
+        log = self.read("run.log")
+        self.assertIn("Note: vdd: dc value used for op instead of transient time=0 value.\nboost_v = 1.0780000000e+00\n", log)
+        self.assertEqual(loop.figures(log), loop.figures(case("loop_run2.log")))
+
+    def test_fully_buffered_ngspice_fails(self):
+        # the same stand-in without stdbuf: its stdout in blocks, figures split by the notes
+        saved = modelparams.NGSPICE
+        modelparams.NGSPICE = [word for word in saved if word not in ("stdbuf", "-oL")]
+        try:
+            code, out, err = self.main(LOOP_FAKE="notes")
+        finally:
+            modelparams.NGSPICE = saved
+        self.assertEqual((code, out), (1, ""))
+        self.assertTrue(err.startswith("loop: a run printed"))
+        self.assertEqual(saved[:2], ["stdbuf", "-oL"])
 
     def test_short_second_run_fails(self):
         code, out, _ = self.main(LOOP_FAKE="short")

@@ -10,7 +10,9 @@ HEADER = """# Crossings
 Written by tools/crossings.py from `make crossings`, which runs the sign-off configuration's block
 benches (clkgen, comparator, switch, bias, startup, loop), the stress bench, the residue bench and
 the whole converter's staircase in both ranges (convert) with the extracted half at the crossings of
-mk/crossings.toml, outside CI and without mismatch samples.
+mk/crossings.toml, outside CI and without mismatch samples. Each crossing has two tables, its
+block benches (CORNER) and its converter benches, stress and convert (CORNER_converter), from two
+runs that may be made apart (`make crossings-blocks`, `make crossings-converter`).
 Each table is signoff sim's own for that crossing; a row reads met or missed against the
 specification's limit or the project's own.
 """

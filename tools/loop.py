@@ -20,7 +20,8 @@ hierarchical nets (xa.xmdac.ext_t) take the flat names of an extracted half (xa.
 the cell has those; tools/probes.py then checks every one in both decks. It prints pm_deg, ugf_mhz,
 gain_db, vo_v, vo_err_mv, boost_v (the least boost of the bootstrapped switches closed in the
 amplify state; the deck gives no margin under vdd/2) and pm_az_deg as the measuring runs printed them, and exits 1 if a run fails,
-a nodes file is missing or garbled, or a figure is missing, repeated, not finite or in the wrong run.
+a nodes file is missing or garbled, or a figure is missing, repeated, garbled, not finite or in the wrong run.
+ngspice runs with its stdout line-buffered (stdbuf -oL), so that a note on stderr can't split a figure.
 """
 
 import math
@@ -50,6 +51,7 @@ AZ_COUNTS = {"pm_az_deg": 1}
 PARTS = ("amplify", "unity gain")
 PART = re.compile(r"^\*\s*PART\s+(\S.*?)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+NAMED = re.compile(r"^(\w+)\s*=")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 RECORDED = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$")
 # marks of a run that stopped, looked for in every line: ngspice's stderr and stdout share the log,
@@ -296,13 +298,19 @@ def check_nets(deck_path, cells_path):
 
 def figures(log, counts=None, up_to=None):
     """The wanted figures of a measuring run's log, in order: {name: [values]}; by default those of
-    part "amplify" (counts COUNTS, up_to UP_TO). A figure of the other part fails."""
+    part "amplify" (counts COUNTS, up_to UP_TO). A figure of the other part fails, as does a line
+    that starts as a wanted figure and does not read as one (a figure split by another line)."""
     counts = COUNTS if counts is None else counts
     up_to = UP_TO if up_to is None else up_to
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in {**COUNTS, **UP_TO, **AZ_COUNTS}:
+        if not match:
+            named = NAMED.match(line.strip())
+            if named and named.group(1) in {**COUNTS, **UP_TO, **AZ_COUNTS}:
+                raise LoopError(f"a run printed a garbled {named.group(1)} line: {line.strip()[:80]}")
+            continue
+        if match.group(1) not in {**COUNTS, **UP_TO, **AZ_COUNTS}:
             continue
         if match.group(1) not in {**counts, **up_to}:
             raise LoopError(f"a run printed {match.group(1)}, a figure of another run")

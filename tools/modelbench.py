@@ -54,7 +54,7 @@ def model_figures(text, wanted=WANTED):
 
 def model_output(command, params, work, log):
     """Runs `tools/model.py COMMAND PARAMS --dir WORK`, keeps its output in LOG and returns its
-    standard output; a failed run raises ModelError. The model and agree benches both call it."""
+    standard output; a failed run raises ModelError. The model and convert benches both call it."""
     result = subprocess.run([sys.executable, MODEL, command, params, "--dir", work],
                             cwd=modelparams.ROOT, capture_output=True, text=True)
     with open(log, "w") as handle:

@@ -2,9 +2,9 @@
 """The real-number model's parameters of both halves, measured on transistors at the run's corner.
 
 Runs benches/model_residue.sp twice, as two ngspice processes at once (or one after the other, for
-the agree bench): half A measured (its input select high, B sampling its residue) and half B
-measured (B's own select high, A sampling B's residue), each in its own folder under
-$SIGNOFF_DIR/params. Each run takes one warm-up cycle and
+the convert bench in the fast range): half A measured (its input select high, B sampling its
+residue) and half B measured (B's own select high, A sampling B's residue), each in its own folder
+under $SIGNOFF_DIR/params. Each run takes one warm-up cycle and
 twelve counted cycles of one sample and one amplification (fast range: 125 ns phases). From each
 table it takes:
 
@@ -104,6 +104,13 @@ def failed_run(log):
     return None
 
 
+# ngspice's stdout, into a file, goes out in 4 KiB blocks and its stderr at once, so a note on stderr
+# can land inside a printed figure (the loop bench's faulty deck at ss_cold, fast range: "boost_v =
+# 1.079503489Note: vdd: dc value used ..." at stdout's byte 73728). Line-buffered, every printed line
+# goes out whole (signoff runs its own decks so too).
+NGSPICE = ["stdbuf", "-oL", "ngspice", "-b", "run.sp"]
+
+
 def start(folder, deck, table=TABLE):
     """Starts one ngspice run (one thread, as the run's .spiceinit sets) in its own folder, with
     its table and log of an earlier run removed; returns the process and its log handle."""
@@ -114,7 +121,7 @@ def start(folder, deck, table=TABLE):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     log = open(os.path.join(folder, "run.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    return subprocess.Popen(NGSPICE, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(folder, process, log, table=TABLE):
@@ -317,7 +324,7 @@ def write_params(path, pins, values):
 
 def run(folder, at_once=2):
     """Both runs, their measurement and params.txt in `folder`; returns the figures. at_once is 2
-    for the two runs side by side, 1 for one after the other (the agree bench, whose transistor
+    for the two runs side by side, 1 for one after the other (the convert bench, whose transistor
     staircase runs beside them: the machine's budget is two ngspice processes a bench)."""
     if at_once not in (1, 2):
         raise ParamError(f"at_once is {at_once}: 1 or 2 runs at a time")

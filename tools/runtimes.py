@@ -2,7 +2,7 @@
 """Prints the wall time of each bench run under a sign-off output folder, and the sum in core-minutes.
 
 A run's time is from its deck being written (run.sp) to the last write of its log (run.log); the
-ngspice runs of a command bench (model, agree) sit in folders of their own under its run and are
+ngspice runs of a command bench (model, convert) sit in folders of their own under its run and are
 counted so. A command bench's own wall time, from its command line (command.log.cmd) to the last
 write of its output (command.log), is printed after them and not added again: it holds those runs.
 """

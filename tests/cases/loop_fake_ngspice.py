@@ -12,11 +12,30 @@ short       the amplify run prints vo_err_mv twice only;
 amp_no_op   the amplify run logs a failed source stepping (its levels still print);
 az_fails    the unity-gain run exits 1;
 az_twice    the unity-gain run prints the amplify run's figures too;
-az_no_op    the unity-gain run logs a failed source stepping, prints its figure and exits 0.
+az_no_op    the unity-gain run logs a failed source stepping, prints its figure and exits 0;
+notes       the measuring runs write a note on stderr before each piece of stdout, as ngspice does:
+            under stdbuf -oL (which sets _STDBUF_O=L) the pieces are whole lines, else the 64-byte
+            blocks of a full buffer (ngspice's are 4 KiB), which split figures.
 Each run appends its folder to $LOOP_FAKE_CALLS."""
 import os
 import shutil
 import sys
+
+
+def emit(text):
+    """Prints a measuring run's log, in LOOP_FAKE=notes with stderr notes between its pieces."""
+    if mode != "notes":
+        print(text, end="")
+        return
+    data = text.encode()
+    if os.environ.get("_STDBUF_O") == "L":
+        pieces = data.splitlines(keepends=True)
+    else:
+        pieces = [data[at:at + 64] for at in range(0, len(data), 64)]
+    for piece in pieces:
+        os.write(2, b"Note: vdd: dc value used for op instead of transient time=0 value.\n")
+        os.write(1, piece)
+
 
 CASES = os.path.dirname(os.path.realpath(__file__))
 mode = os.environ.get("LOOP_FAKE", "ok")
@@ -47,7 +66,7 @@ if "* PART unity gain" in deck:
     if mode == "az_twice":
         with open(os.path.join(CASES, "loop_run2.log")) as handle:
             text += handle.read()
-    print(text, end="")
+    emit(text)
     sys.exit(0)
 with open(os.path.join(CASES, "loop_run2.log")) as handle:
     text = handle.read()
@@ -55,4 +74,4 @@ if mode == "amp_no_op":
     text = "Warning: source stepping failed\n" + text
 if mode == "short":
     text = text.replace("vo_err_mv = 4.0000000000e+01\n", "")
-print(text, end="")
+emit(text)

@@ -128,13 +128,14 @@ code[7:0] valid sample`. CODE changes with VALID, one clock after phase 8. SAMPL
 clock from the middle of phase 2, once the first decision is latched: VIN may change from its rising
 edge until the middle of phase 8, and must then be steady through the end of phase 1.
 
-REST is high while RST_N is low and until one clock before the first phase 1. It holds both early
-clocks high, so both op-amps sit in unity gain and neither summing node is left floating; without it
-a half that waits in its amplify state rails its op-amp. The clock must run while RST_N is low.
-After power-up, RST_N is held low for 10 us after the supply is up. The first code after that is
-right at tt in a three-conversion probe, with about 0.25 LSB less margin than later codes, because
-half A's op-amp rails in the phase between the fall of REST and phase 1 (signoff/pending,
-rest_release_rail). FAST and the clock frequency change together on the rising edge that starts a phase 1;
+REST is high while RST_N is low and falls on the clock edge that starts the first phase 1 (a flop
+reset by the synchronised RST_N, DR23). It holds both early clocks high, so both op-amps sit in unity
+gain and neither summing node is left floating; without it a half that waits in its amplify state
+rails its op-amp, and a REST that fell a clock earlier let half A's comparators fire on its open
+input and rail its op-amp in that clock, leaving 0.6 mV in the first residue (doc/failures.md). The
+clock must run while RST_N is low. After power-up, RST_N is held low for 10 us after the supply is
+up; the convert bench judges the first code after that reset with the others.
+FAST and the clock frequency change together on the rising edge that starts a phase 1;
 every conversion on both sides of the change is right at every corner (ready bench, row
 ready_switch). The op-amp's sink gates settle through their 100 kohm filter in about 1.5 us after
 FAST changes; the nulling device's replica sits on the same filtered line, so the compensation
@@ -161,7 +162,7 @@ matplotlib is needed for this target alone; CI does not draw the plots.
 | benches/ | ngspice decks of every row, and the sequencer's Icarus benches (seq_bench.sv with the model, seq_reset.sv) |
 | flow/ | the sequencer's ORFS configuration (config.mk, constraint.sdc at 8 MHz with a 5% derate, tracks and routing adjustment) and sta.tcl, the timing, power and area of the routed design at each corner; `make seq-flow` (tools/seqflow.py) runs it |
 | layout/ | Magic Tcl scripts of the drawn half: one a leaf, devices.tcl with the procedures that the op-amp's and the bias branch's share, and half.tcl joining them (`make` runs them) |
-| tools/ | measurement scripts (staircase fit, code transitions of the edges bench and of the model's ramp, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the datasheet's plots, the model runner and its SNDR, the model's parameters measured on the extracted half and the command benches model and agree around them, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
+| tools/ | measurement scripts (staircase fit, code transitions of the edges bench and of the model's ramp, residue error, stress, ready time, couplings, stimuli, run times, crossings report, layout plot, the datasheet's plots, the model runner and its SNDR, the model's parameters measured on the extracted half and the command benches model and convert around them, the sequencer benches' and flow's runners), the extraction's finger merge and the benches' probe check, tested by `make test` |
 | tests/ | tests of the tools, the model and the sequencer, test cases, planted faults |
 | signoff/ | adc.toml, half.toml, the locked limits, the pending list |
 | mk/ | make fragments, and crossings.toml, the configuration of `make crossings` |

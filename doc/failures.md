@@ -182,6 +182,22 @@ schematic at the corner named.
   ff_hot pull a closed switch's boost to 0.43 V; 10 Mohm keepers (corner 0.11 MHz with the
   150 fF bootstrap capacitor, 60 times under the lowest unity gain, 6.8 MHz at ss_cold in the
   slow range) hold 1.26 V of 1.32 V.
+- **The planted loop fault gave no figure at ss_cold, fast range.** The faulty amplify run was read
+  as printing two of its three levels; its log held all three, but the second level's boost_v line
+  read "boost_v = 1.079503489Note: vdd: dc value used ...", its last digits 39 lines further down,
+  so the bench counted boost_v twice and exited 1. Cause: tools/loop.py sent ngspice's stdout and
+  stderr into one log, and stdout into a file goes out in 4 KiB blocks while stderr goes out at
+  once; the cut fell at stdout's byte 73728 (18 blocks), inside a figure. The faulty deck's
+  levels fail gmin and source stepping (0.6 and 0.85 V solve by the transient operating point),
+  so its log holds other notes than the clean one's and the block edge fell there. Attempts: the
+  same deck by hand with stdout and stderr in two files, and in one log under `stdbuf -oL`, read
+  all figures whole (signoff runs its own decks under stdbuf -oL for this reason). Fix: tools/loop.py
+  runs ngspice under `stdbuf -oL`, and a line that starts as a wanted figure and does not read as
+  one fails the bench (before, a split ugf_mhz or gain_db, printed up to three times, would have
+  gone uncounted). Faulty deck at ss_cold, fast range: vo_err_mv 728.6, 326.4 and 418.0 mV, caught.
+  Clean bench: the old and the new tools/loop.py print the same figures to the digit at ss_cold,
+  fast range (pm_deg 76.4 to 78.5 deg); ss_cold slow range (77.0 to 78.8 deg) and tt fast range
+  (76.7 to 78.2 deg) agree with the worst margins of the clean-clone run of 08f594e.
 - **Residue runs stopped with "timestep too small" at a PH edge** in 3 of 10 mismatch samples with
   reltol 1e-3; the same sample runs through with 1e-4, which the residue bench keeps.
 - **The comparator bench printed offset_mv twice a run**, once for each comparator, and a sigma over
@@ -335,17 +351,49 @@ schematic at the corner named.
   and phase 1: as ck1e falls, A's comparators fire on vs, which floats near 0 V through the reset
   (A's mux is open while A is not sampling), so A's DAC takes D = -1 and the op-amp rails; it has
   recovered to within 0.6 mV of VX at the end of phase 1, and that 0.6 mV of stored offset is the
-  1 mV left in the first residue. Not mended on main yet. Tried on a branch: REST registered so that
-  it falls on the edge that starts phase 1 (`rest <= ~rst_q_n` in a flop set by RST_N), so both
-  op-amps stay in unity gain through the wait and A's comparators never fire on the open mux; the
-  three-conversion probe at tt then gives a first residue 0.58 mV low, as the later ones (0.5 to
-  0.6 mV), and seq_bench, seq_reset and the tests pass with seq_bench counting phase 1 from the
-  fall of REST. The convert, ready and stress benches and the flow were not run on it, and the
-  README's port timing (REST falls a clock before phase 1) would change with it.
+  1 mV left in the first residue. Mended: REST is a flop reset by the synchronised RST_N
+  (rtl/sequencer.sv), so it falls on the edge that starts the first phase 1; both op-amps stay in
+  unity gain through the wait and A's comparators never fire on the open mux. The three-conversion
+  probe at tt then gives a first residue 0.58 mV low, as the later ones (0.5 to 0.6 mV). An earlier
+  form that sampled ~rst_q_n as data failed Verilator's lint (SYNCASYNCNET). seq_bench counts
+  phase 1 from the fall of REST and fails if REST falls twice without a reset; tests/sequencer_tb.sv
+  checks that REST falls on the edge of the first phase 1. `signoff sim` of the convert bench, tt,
+  fast range, extracted half: 32 of 32 steps 8k + 4, INL 0 LSB, 248.4 uW (/work/runs/dr23_tt_fast,
+  this change's tree); seq_bench 0 failures, seq_reset 0 unknown outputs, seq_flow 39.8 ns setup and
+  0.128 ns hold slack.
 - **xtrtol 7 stopped the convert deck at ss_cold in both ranges.** With the XSPICE default trtol
   restored (`set xtrtol=7`, half the time points at tt with every code the same), the fast range at
   ss_cold stopped at 23.94 us ("timestep too small" at xadc.xclk.phb) and the slow range's transient
   operating point failed (signoff sim of the decks of 9294d4b). The convert deck is back on trtol 1.
+- **What "timestep too small ... trouble with node xadc.xclk.phb" is (DR30).** phb only names the
+  first node to turn NaN (it is node 2 in ngspice's numbering). A logging wrapper around the kit's
+  psp103.osdi (run folder only) shows the pattern at every such stop: on an ordinary 0.5 to 1.1 ns
+  step Newton's first update sends a few nodes to volts or kilovolts (the PSP model has no voltage
+  limiting), the currents overflow to NaN within 2 to 40 iterations, and every retry at a smaller
+  step starts from the NaN, so the step falls to 5.2e-21 s. trtol 1 avoids it only by smaller steps
+  over fast events. Two triggers were found, on cut decks of six conversions at ss_cold: (i) a
+  bootstrap turning off: its control node p is kicked to -0.33 V and left floating, so Mpt keeps
+  feeding the boosted top into the gate until a snap 10 to 15 ns later (xtrtol 7, gear: half A's
+  loop-mux bootstrap at 12.704 us, loop_p -7611 V after one iteration; trap: B's Cf-to-vf bootstrap
+  at 14.452 us); (ii) the clock generator's ck1 edge, 6.7 ns after the PH edge (15.819 us, NAND
+  stack node to -0.96 V, then -6.8 V, NaN by iteration 42), ordinary switching with no defect found.
+  Attempts: (1) 5 fF on each bootstrap's p node, as a diagnostic: the deck ran through once; not
+  kept (one run of a chaotic trajectory proves little, and the load slows p at turn-on, the DR21
+  race). (2) A 0.5/0.13 um PMOS Mpu in each bootstrap pulling p to vdd on the enable, drawn, DRC and
+  LVS clean: p never below -0.12 V, the gate off in 0.20 to 0.34 ns, both stops of trigger (i) run
+  through with the trtol-1 codes, xtrtol 7 takes 32 % less CPU at tt; but trigger (ii) still stops
+  ss_cold fast, and Mpu's junctions on the boosted top take 4 to 6 mV of boost, so boost_overdrive
+  at ss_bcs_cold falls to 0.736 V (0.75 V asked). Not landed. (3) No circuit cause for trigger (ii).
+  The cure lies in the simulator (restarting a rejected step from the last accepted solution, or a
+  PSP model with voltage limiting), outside the project; the decks keep trtol 1 and DR30 stays open
+  (signoff/pending). Not tried: Mpu in its own vdd well, a larger bootstrap capacitor.
+- **The fast range at ss_cold stopped at 42.45 us once REST fell on the phase-1 edge.** With the DR23
+  mend the convert deck (trtol 1, step limit tc/30) stopped 13.7 ns after a clock edge in the
+  conversion after the last step ("timestep too small ... xadc.xclk.phb", the NaN of the entry
+  above), so signoff read no figure there. The same deck with the step limit at tc/32 and at tc/36
+  (ngspice by hand on signoff's deck of that run, /work/runs/I) ran through with 32 of 32 steps at
+  8k + 4, INL 0 LSB, 165.7 uW, in about 24 min each. The deck now takes tc/32, a tighter limit; the
+  trajectory is chaotic, so the other corners and ranges are judged by the sign-off run itself.
 
 ## Model
 - **The model counted settling twice (DR24).** tools/modelparams.py fitted gain, dac and offset to

@@ -30,7 +30,7 @@ and of the issue before this one were on the schematic, and say so.
 | DR20 | benches probe hierarchy that the flat extraction renames | signoff maps a schematic net name (xa.xmdac.ext_t) to the extraction's (xa.xmdac_ext_t); the bias bench reads the half through sources only (each half's supply, and a run with the outputs forced that splits sink from tail); tools/probes.py fails a run whose deck names a net that its cells lack | every bench of signoff/adc.toml on the extracted half; tests/test_probes.py (schematic and flat names, a missing net, a missing instance) |
 | DR21 | the Cf-to-vf bootstraps never turn on at ss with bcs passives (extracted half): staircase 30 of 32 steps off | the bottom plate held low at turn-on until the gate is up: both slow inverters of each bootstrap at L = 1 um (schematic and layout) | row boost_overdrive (least gate-over-input voltage of the six bootstrapped gates while on, tools/boost.py after the residue bench) at every corner; `signoff sim` at ss_bcs_cold: residue 0.079 %, overdrive 0.753 V, loop 72.7 to 75.2 deg in both ranges, convert in doc/failures.md; doc/crossings.md not rerun |
 | DR22 | no operating point of the loop bench at ss_cold | the loop bench is a command bench (tools/loop.py) of four ngspice runs: each state (amplify, unity gain) settled by a transient from uic, then solved by Newton's method from those values as .nodeset with rshunt 1e12; B's summing node gets a DC path in the unity-gain state; keepers of 10 Mohm hold the boost at 85 C | opamp_pm, loop_vo_error at every corner and range (`signoff sim` runs: 74.4 to 82.8 deg, vo within 0.05 mV); fault loop_current_reversed fails loop_vo_error at each corner and range |
-| DR23 | the first code after the 10 us reset 1 LSB low (extracted half, fast range) | the lengthened bootstrap hold of DR21 leaves the bootstraps held on through the reset on; the rail of A's op-amp in the phase after REST falls is not mended (doc/failures.md) | convert rows at every corner and range (the first code is judged); the three-conversion probe at tt reads 4, 12, 20 |
+| DR23 | the first code after the 10 us reset 1 LSB low (extracted half, fast range) | the lengthened bootstrap hold of DR21 keeps the bootstraps on through the reset; REST falls on the edge that starts the first phase 1 (rtl/sequencer.sv), so half A's comparators never fire on its open input and its op-amp never rails before the first conversion | convert rows at every corner and range (the first code is judged with the others); tests/sequencer_tb.sv (REST falls on the edge of the first phase 1) and seq_bench (REST falls once a reset) |
 | DR24 | the model counts settling twice | gain, dac and offset fitted to the settled residues, settle applied once | tests/test_modelparams.py OnePole (model/half.sv in Icarus within 1e-4 of the step); model and agree rows |
 | DR25 | comparator bench on an ideal 10 uA; zero areas from the finger merge; no input beyond the range | comparator bench biased from biasgen; tools/merge_fingers.py splits a one-net device's diffusion and never writes a zero area; the stress bench converts 0.1 V and 1.0 V | comparator rows; tests/test_merge_fingers.py; stress rows (stress_vgs open at tt with 1.0 V, signoff/pending) |
 | DR26 | the sign-off run took 69.8 min | loop bench without time-outs; trtol 7 tried and withdrawn (both convert ranges stopped at ss_cold) | run-time table below; `.ci/run` still over 30 min |
