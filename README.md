@@ -43,7 +43,7 @@ OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` makes (`make check`) on a clean clone of commit ce50c5b,
+Figures of the sign-off run that `.ci/run` makes (`make check`) on a clean clone of commit a34274a,
 with both halves of the converter simulated from the extracted half (its table is
 `build/signoff/adc/spec/table.md`; signoff labels these rows "on the schematic" because each run's
 netlist also holds the schematic clock generator, bias generator and ladder, while its cells.spice
@@ -53,22 +53,22 @@ the specification and of the project's own, with its bench, is in the datasheet,
 
 | figure | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
-| staircase, fast range: steps off the fit, missing, reversed; largest distance from the endpoint fit | 0; <= 1 LSB | 0; 0.97 LSB | 0; 0.97 LSB | 0; 0 LSB | extracted, convert |
+| staircase, fast range: steps off the fit, missing, reversed; largest distance from the endpoint fit | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
 | staircase, slow range: the same | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
-| power, fast range | <= 3500 uW at tt | 247.0 uW | 163.4 uW | 395.8 uW | extracted, convert |
-| power, slow range (stretch) | <= 600 uW at tt | 67.6 uW | 44.8 uW | 109.5 uW | extracted, convert |
-| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.153 % (sample 8) | | | extracted, residue |
-| op-amp loop phase margin, fast / slow range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 76.7 / 78.7 deg | 76.4 / 77.0 deg | 74.4 / 81.8 deg | extracted, loop (clean-clone run of 08f594e) |
-| bias currents off their ratio, worst of 20 mismatch samples | <= 4 % | 2.19 % | | | schematic biasgen, bias |
-| range ratio | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.877 to 3.980 | schematic biasgen, bias |
+| power, fast range | <= 3500 uW at tt | 248.4 uW | 165.7 uW | 398.5 uW | extracted, convert |
+| power, slow range (stretch) | <= 600 uW at tt | 68.0 uW | 45.4 uW | 110.2 uW | extracted, convert |
+| residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.125 % (sample 8) | | | extracted, residue |
+| op-amp loop phase margin, fast / slow range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 76.7 / 78.7 deg | 76.4 / 77.0 deg | 74.4 / 81.8 deg | extracted, loop |
+| bias currents off their ratio, worst of 20 mismatch samples | <= 4 % | 2.01 % | | | schematic biasgen, bias |
+| range ratio | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.874 to 3.980 | schematic biasgen, bias |
 | reference current at 95 % after a 1 us / 100 us supply ramp | <= 2 us | 0.66 / 0 us | 0.80 / 0 us | 0.49 / 0 us | schematic biasgen, startup |
-| model SNDR, parameters measured on the extracted half at the corner | >= 46 dB (stretch 48) | 49.80 dB | 49.82 dB | 49.70 dB | model, model |
-| model against transistors on the staircase: steps that differ; largest difference | <= 2; <= 1 LSB | 1; 1 LSB | 1; 1 LSB | 0; 0 LSB | model and extracted, agree |
+| model SNDR, parameters measured on the extracted half at the corner | >= 46 dB (stretch 48) | 49.79 dB | 49.81 dB | 49.70 dB | model, model |
+| model against transistors on the staircase: steps that differ; largest difference | <= 2; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | model and extracted, convert |
 | model SNDR, ideal halves; gain 1.85; gain 2.15 | 49.7 to 50.1; < 49.7; < 49.7 dB | 49.82; 31.40; 32.33 dB | | | model, model_ideal |
 | sequencer bench wrong codes; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL, seq_bench and seq_reset |
-| sequencer flow: setup, hold slack (slow and fast Liberty corners, 5 % derate); violations | >= 0 ns; 0 | 39.58, 0.129 ns; 0 | | | routed netlist, seq_flow |
+| sequencer flow: setup, hold slack (slow and fast Liberty corners, 5 % derate); violations | >= 0 ns; 0 | 39.81, 0.128 ns; 0 | | | routed netlist, seq_flow |
 | drawn half: DRC errors, LVS | 0, match | 0, match | | | signoff/half.toml |
-| largest gate-source / gate-drain / drain-source voltage of any MOS of half A, supply ramp and three conversions (own) | <= 1.65 / 1.65 / 2.0 V | 1.45 / 1.43 / 1.41 V | 1.33 / 1.32 / 1.34 V | 1.52 / 1.49 / 1.49 V | extracted, stress |
+| largest gate-source / gate-drain / drain-source voltage of any MOS of half A, supply ramp, full-scale and over-range (0.1 V, 1.0 V) conversions (own) | <= 1.65 / 1.65 / 2.0 V | 1.71 / 1.42 / 1.54 V | 1.42 / 1.29 / 1.50 V | 1.96 / 1.57 / 1.58 V | extracted, stress |
 | ready: first right code after a 1 us / 100 us supply ramp, reset released at its end (own) | <= 10 us | 2.32 / 1.32 us | 2.32 / 1.32 us | 2.32 / 1.32 us | extracted, stress |
 | ready: wrong codes over fast, slow, fast conversions with FAST and the clock switched; longest time to a right code (own) | 0 | 0; 4.5 us | 0; 4.5 us | 0; 4.5 us | extracted, ready |
 
@@ -110,7 +110,9 @@ The project needs ngspice 45 (with XSPICE and its vlnggen script), xschem, Magic
 specification's rows at the typical, slow-cold and fast-hot corners, and `signoff run
 signoff/half.toml` checks the drawn half (DRC, LVS, extraction and its own rows); its last line is the verdict,
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`.
+is listed in `signoff/pending`. `make convert-tt` takes about 25 minutes on one core (the staircase
+and, beside it, the model's parameter runs); `make check` took 57.9 minutes on 8 cores in the
+clean-clone run of a34274a (doc/review.md, Run time), against the specification's aim of 30.
 
 ## Ports
 

@@ -15,7 +15,7 @@ schematic, or the extracted half (both halves of the converter simulated from th
 drawn half; the clock generator, bias generator and ladder are schematics).
 
 Unless a line says otherwise, figures are from the sign-off run that `.ci/run` makes (`make check`,
-`signoff run` of signoff/adc.toml and signoff/half.toml) on a clean clone of commit ce50c5b, here
+`signoff run` of signoff/adc.toml and signoff/half.toml) on a clean clone of commit a34274a, here
 called the CI run; its table is build/signoff/adc/spec/table.md. signoff's table marks the
 converter's rows "met on the schematic": each run's cells.spice holds the half as "half, extracted
 by the project" (build/spice/half_extracted.spice, from signoff extract, fingers merged) beside the
@@ -110,54 +110,54 @@ Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case passi
 | row | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
 | staircase, fast range: steps off the endpoint fit by more than 1 LSB, missing, reversed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | ext., convert |
-| staircase, fast range: largest code distance from the endpoint fit | <= 1 LSB | 0.97 LSB | 0.97 LSB | 0 LSB | ext., convert |
+| staircase, fast range: largest code distance from the endpoint fit | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | ext., convert |
 | staircase, slow range: steps off, missing, reversed; largest distance | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | ext., convert |
-| power, fast range (VDD, VREFP, VREFN, VCM) | <= 3500 uW at tt | 247.0 uW | 163.4 uW | 395.8 uW | ext., convert |
-| power, slow range (stretch) | <= 600 uW at tt | 67.6 uW | 44.8 uW | 109.5 uW | ext., convert |
-| residue error after one amplification, worst of 10 mismatch samples, fast range | <= 0.3 % FS | 0.153 % (sample 8) | | | ext., residue |
-| residue error, no mismatch (own) | <= 0.3 % FS | 0.073 % | 0.163 % | 0.074 % | ext., residue |
-| interstage gain, no mismatch (own figure, no limit) | | 1.99968 | 2.00083 | 1.99920 | ext., residue |
-| op-amp loop phase margin, fast range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 77.1 deg | no operating point (open) | 68.3 deg | ext., loop |
-| op-amp loop phase margin, slow range | >= 55 deg | 78.9 deg | no operating point (open) | 81.1 deg | ext., loop |
-| loop unity-gain frequency, fast / slow range (own figure) | | 22.3 to 22.9 / 8.7 to 8.9 MHz | | 24.6 to 27.0 / 10.6 to 11.8 MHz | ext., loop |
-| unity-gain phase margin in the sampling state, fast / slow range (own figure) | | 61.6 / 66.1 deg | | 63.6 / 60.2 deg | ext., loop |
-| voa off its three DC levels in the loop bench (own) | <= 20 mV | 0.022 mV | no operating point (open) | 0.064 mV | ext., loop |
-| bias currents off their ratio, worst of 20 mismatch samples, either range | <= 4 % | 2.19 % | | | sch. biasgen, ext. halves, bias |
-| range ratio, fast over slow current | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.877 to 3.980 | sch. biasgen, ext. halves, bias |
+| power, fast range (VDD, VREFP, VREFN, VCM) | <= 3500 uW at tt | 248.4 uW | 165.7 uW | 398.5 uW | ext., convert |
+| power, slow range (stretch) | <= 600 uW at tt | 68.0 uW | 45.4 uW | 110.2 uW | ext., convert |
+| residue error after one amplification, worst of 10 mismatch samples, fast range | <= 0.3 % FS | 0.125 % (sample 8) | | | ext., residue |
+| residue error, no mismatch (own) | <= 0.3 % FS | 0.073 % | 0.160 % | 0.074 % | ext., residue |
+| interstage gain, no mismatch (own figure, no limit) | | 1.99969 | 2.00078 | 1.99920 | ext., residue |
+| op-amp loop phase margin, fast range, worst of voa at 0.35, 0.6, 0.85 V | >= 55 deg | 76.7 deg | 76.4 deg | 74.4 deg | ext., loop |
+| op-amp loop phase margin, slow range | >= 55 deg | 78.7 deg | 77.0 deg | 81.8 deg | ext., loop |
+| loop unity-gain frequency, fast / slow range (own figure) | | 22.4 to 23.0 / 8.8 to 9.0 MHz | 18.2 to 18.8 / 6.8 to 6.9 MHz | 25.0 to 27.5 / 11.6 to 11.9 MHz | ext., loop |
+| unity-gain phase margin in the sampling state, fast / slow range (own figure) | | 61.3 / 66.0 deg | 61.5 / 67.0 deg | 60.2 / 57.3 deg | ext., loop |
+| voa off its three DC levels in the loop bench (own) | <= 20 mV | 0.044 mV | 0.045 mV | 0.044 mV | ext., loop |
+| bias currents off their ratio, worst of 20 mismatch samples, either range | <= 4 % | 2.01 % | | | sch. biasgen, ext. halves, bias |
+| range ratio, fast over slow current | 3.8 to 4.2 | 3.984 to 4.000 | 3.985 to 3.999 | 3.874 to 3.980 | sch. biasgen, ext. halves, bias |
 | op-amp output at VX in the sampling state, both halves, both ranges (own) | 0.7375 to 0.8375 V | 0.7881 to 0.7884 V | 0.7879 to 0.7881 V | 0.7884 to 0.7888 V | ext., bias |
 | reference current at 95 %, after a 1 us / 100 us supply ramp | <= 2 us | 0.66 / 0 us | 0.80 / 0 us | 0.49 / 0 us | sch. biasgen, ext. halves, startup |
-| model SNDR, near-full-scale sine, parameters measured on the extracted half at the corner | >= 46 dB (stretch 48) | 49.80 dB | 49.82 dB | 49.70 dB | model, model |
-| model against transistors, staircase steps whose codes differ; largest difference | <= 2; <= 1 LSB | 1; 1 LSB | 1; 1 LSB | 0; 0 LSB | model and ext., agree |
+| model SNDR, near-full-scale sine, parameters measured on the extracted half at the corner | >= 46 dB (stretch 48) | 49.79 dB | 49.81 dB | 49.70 dB | model, model |
+| model against transistors, staircase steps whose codes differ; largest difference | <= 2; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | model and ext., convert |
 | model SNDR with ideal halves; with gain 1.85; with gain 2.15 | 49.7 to 50.1; < 49.7; < 49.7 dB | 49.82; 31.40; 32.33 dB | | | model, model_ideal (tt only) |
 | sequencer bench with the model halves: wrong codes | 0 | 0 | | | RTL, seq_bench (one run) |
 | sequencer reset test in Icarus: unknown outputs | 0 | 0 | | | RTL, seq_reset (one run) |
-| sequencer, stock OpenROAD flow: setup, hold slack (worst of slow and fast Liberty corners, 5 % derate); violations | >= 0; >= 0 ns; 0 | 39.58; 0.129 ns; 0 | | | routed netlist, seq_flow (one run) |
+| sequencer, stock OpenROAD flow: setup, hold slack (worst of slow and fast Liberty corners, 5 % derate); violations | >= 0; >= 0 ns; 0 | 39.81; 0.128 ns; 0 | | | routed netlist, seq_flow (one run) |
 | clock non-overlap, ck1 to ck2 (own) | 1 to 4 ns | 1.93 ns | 2.96 ns | 1.42 ns | sch., clkgen |
 | early lead of ck1e, ck2e (own) | >= 0.5 ns | 1.25 ns | 1.82 ns | 0.97 ns | sch., clkgen |
-| on-resistance, 0.35 to 0.85 V: mux / sampling / Cf-to-vf switch (own) | <= 1.4 / 6.4 / 5.5 kohm | 0.26 / 0.28 / 0.26 kohm | 0.37 / 0.42 / 0.37 kohm | 0.23 / 0.24 / 0.23 kohm | sch., switch |
-| input settling to 0.05 % FS (own) | <= 15.6 ns | 4.0 ns | 8.0 ns | 2.8 ns | sch., switch |
-| comparator decision, 1 mV either way, from pse falling (own) | <= 1.5 ns | 0.78 ns | 1.46 ns | 0.62 ns | ext., comparator |
-| comparator offset, upper / lower (own) | within +-30 mV | 1.74 / 0.94 mV | 1.21 / 0.41 mV | 2.53 / 1.48 mV | ext., comparator |
-| comparator offset sigma, 5 mismatch samples, upper / lower (own) | <= 10 mV | 7.49 / 4.01 mV | | | ext., comparator |
-| largest gate-source / gate-drain / drain-source voltage of any MOS of half A, supply ramp through conversions (own) | <= 1.65 / 1.65 / 2.0 V | 1.45 / 1.43 / 1.41 V | 1.33 / 1.32 / 1.34 V | 1.52 / 1.49 / 1.49 V | ext., stress |
+| on-resistance, 0.35 to 0.85 V: mux / sampling / Cf-to-vf switch (own) | <= 1.4 / 6.4 / 5.5 kohm | 0.26 / 0.28 / 0.26 kohm | 0.38 / 0.42 / 0.39 kohm | 0.23 / 0.24 / 0.23 kohm | sch., switch |
+| input settling to 0.05 % FS (own) | <= 15.6 ns | 4.6 ns | 6.7 ns | 3.6 ns | sch., switch |
+| comparator decision, 1 mV either way, from pse falling (own) | <= 1.5 ns | 0.77 ns | 1.46 ns | 0.62 ns | ext., comparator |
+| comparator offset, upper / lower (own) | within +-30 mV | 1.74 / 0.68 mV | 1.22 / 0.41 mV | 2.54 / 1.46 mV | ext., comparator |
+| comparator offset sigma, 5 mismatch samples, upper / lower (own) | <= 10 mV | 7.83 / 4.09 mV | | | ext., comparator |
+| largest gate-source / gate-drain / drain-source voltage of any MOS of half A, supply ramp through full-scale and over-range (0.1 V, 1.0 V) conversions (own) | <= 1.65 / 1.65 / 2.0 V | 1.71 / 1.42 / 1.54 V | 1.42 / 1.29 / 1.50 V | 1.96 / 1.57 / 1.58 V | ext., stress |
 | first right code after the supply ramp, 1 us / 100 us ramp (own) | <= 10 us | 2.32 / 1.32 us | 2.32 / 1.32 us | 2.32 / 1.32 us | ext., stress |
 | wrong codes over fast, slow, fast conversions with FAST switched; longest time from a switch to a right code (own) | 0 | 0; 4.5 us | 0; 4.5 us | 0; 4.5 us | ext., ready |
 | drawn half alone: span change from 125 to 500 ns of amplification (own) | <= 0.15 % FS | 0.039 % | 0.032 % | 0.013 % | ext., half: settle |
 | drawn half: sum to vo and vf; sum to the decision lines (own) | <= 0.3; <= 0.02 fF | 0.145; 0.000 fF | | | ext., half: couplings |
 | DRC, LVS of the drawn half | 0 errors; match | 0; match | | | signoff/half.toml |
 
-The op-amp's loop phase margin and the loop bench's DC levels at ss_cold have no figure: the loop
-bench finds no DC operating point of the half in its amplify state there (four attempts in
-doc/failures.md), so no figure of the loop bench, the unity-gain margin included, exists there; the
-rows stand open in signoff/pending. Every transient bench runs at ss_cold, the staircase in both
-ranges included.
+The loop bench solves each state by Newton's method from the node voltages of a transient that
+settled it (tools/loop.py, DR22), so every corner and range has its figures. stress_vgs is over its
+row at tt and ff_hot (the over-range levels through the Cf-to-vf switch, DR27) and stands open in
+signoff/pending.
 
 ## Linearity
 
 The staircase (32 levels at the centres of codes 8k + 4, convert bench) judges each code to the
 endpoint fit, so its INL comes in whole codes: where the converter's own offset puts the levels on
 code edges, codes toggle between 8k + 4 and 8k + 5 and the fit reads near 1 LSB with no sign of
-nonlinearity (0.97 LSB at tt in the fast range on the extracted half). DNL and INL are therefore
+nonlinearity (0.97 LSB at tt in an earlier run, from the first code after reset alone, DR23; every
+step reads 8k + 4 at every corner and range in the CI run). DNL and INL are therefore
 also given from code transitions T(c), the input at which the code first reaches c going up:
 
 - The model's ramp (model bench, `tools/model.py ramp` with the parameters that the same run
@@ -166,9 +166,9 @@ also given from code transitions T(c), the input at which the code first reaches
 
 | corner | largest DNL | largest INL (endpoint fit) | missing codes | reversals |
 |---|---|---|---|---|
-| tt | 0.079 LSB | 0.096 LSB | 0 | 0 |
-| ss_cold | 0.032 LSB | 0.039 LSB | 0 | 0 |
-| ff_hot | 0.126 LSB | 0.156 LSB | 0 | 0 |
+| tt | 0.079 LSB | 0.109 LSB | 0 | 0 |
+| ss_cold | 0.048 LSB | 0.073 LSB | 0 | 0 |
+| ff_hot | 0.126 LSB | 0.160 LSB | 0 | 0 |
 | ideal halves (tests/cases/model_ideal.txt) | 0.000 LSB | 0.000 LSB | 0 | 0 |
 
 - Transistor runs across the two major transitions (edges bench: the convert bench's circuit, 0.5
@@ -191,13 +191,13 @@ The model's ramp on the same corners' parameters reads DNL within 0.13 LSB.
 ## Curves
 
 Drawn by `make plots RUN=build/signoff/adc` (tools/plots.py) from the CI run's folders; each
-picture's caption names its generator and run folder.
+picture's caption names its generator, bench, corners and the commit of its run (a34274a).
 
 ![Staircase codes and INL at the three corners, both ranges](plots/staircase.png)
 
 ![Residue error against input, tt, with and without mismatch](plots/residue.png)
 
-![Loop gain and phase of the op-amp's flip-around loop at the corners that have an operating point](plots/loop.png)
+![Loop gain and phase of the op-amp's flip-around loop at the three corners](plots/loop.png)
 
 ![The model's spectrum with the parameters measured on the extracted half at tt](plots/spectrum.png)
 

@@ -358,9 +358,9 @@ schematic at the corner named.
   form that sampled ~rst_q_n as data failed Verilator's lint (SYNCASYNCNET). seq_bench counts
   phase 1 from the fall of REST and fails if REST falls twice without a reset; tests/sequencer_tb.sv
   checks that REST falls on the edge of the first phase 1. `signoff sim` of the convert bench, tt,
-  fast range, extracted half: 32 of 32 steps 8k + 4, INL 0 LSB, 248.4 uW (/work/runs/dr23_tt_fast,
-  this change's tree); seq_bench 0 failures, seq_reset 0 unknown outputs, seq_flow 39.8 ns setup and
-  0.128 ns hold slack.
+  fast range, extracted half: 32 of 32 steps 8k + 4, INL 0 LSB, 248.4 uW (the working tree that
+  became a34274a, step limit tc/30); seq_bench 0 failures, seq_reset 0 unknown outputs, seq_flow
+  39.8 ns setup and 0.128 ns hold slack.
 - **xtrtol 7 stopped the convert deck at ss_cold in both ranges.** With the XSPICE default trtol
   restored (`set xtrtol=7`, half the time points at tt with every code the same), the fast range at
   ss_cold stopped at 23.94 us ("timestep too small" at xadc.xclk.phb) and the slow range's transient
@@ -391,7 +391,7 @@ schematic at the corner named.
   mend the convert deck (trtol 1, step limit tc/30) stopped 13.7 ns after a clock edge in the
   conversion after the last step ("timestep too small ... xadc.xclk.phb", the NaN of the entry
   above), so signoff read no figure there. The same deck with the step limit at tc/32 and at tc/36
-  (ngspice by hand on signoff's deck of that run, /work/runs/I) ran through with 32 of 32 steps at
+  (ngspice by hand on the deck that signoff wrote for that run) ran through with 32 of 32 steps at
   8k + 4, INL 0 LSB, 165.7 uW, in about 24 min each. The deck now takes tc/32, a tighter limit; the
   trajectory is chaotic, so the other corners and ranges are judged by the sign-off run itself.
 

@@ -19,8 +19,8 @@ and of the issue before this one were on the schematic, and say so.
 | DR8 | the model's SNDR bound by offset through clipping | stimulus centred on the converter's measured mid-scale at -0.05 dB of its measured range | tools/model.py sine finds the model's own mid-scale and range by a ramp in the same run (tests/test_model.py checks the centre, 0.25 LSB below VCM, and the -0.05 dB amplitude on ideal halves); model bench at every corner on parameters measured on the extracted half (model_sndr rows), model_ideal with ideal halves and gains of 1.85 and 2.15 |
 | DR9 | staircase levels 0.25 LSB from a code edge | levels at 0.35 V + (8k + 4.25) LSB, the centre of code 8k + 4 | tools/stimulus.py writes the staircase; convert prints each step's code and its error from the endpoint fit |
 | DR10 | run-time caps over budget | time each bench; faults only on short benches (clkgen, loop); long decks start from a settled reset | tools/runtimes.py prints every run's time after `make check`; the measured table below: residue within its budget, convert still over it |
-| DR11 | the crossings are never run | `make crossings` at three crossings (mk/crossings.toml) | doc/crossings.md, written by tools/crossings.py from every block bench, stress and residue at the three crossings |
-| DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.52 V worst at ff_hot, 1 us ramp, CI run); crossings |
+| DR11 | the crossings are never run | `make crossings` at three crossings (mk/crossings.toml) | doc/crossings.md, written by tools/crossings.py from every block bench, stress, residue and convert (both ranges) at the three crossings, on the extracted half (run for a34274a): every row met but stress_vgs and ready_power at ff_wcs_cold, the over-range path of DR27 (signoff/pending) |
+| DR12 | bootstrapped gates over the lv oxide's 1.65 V after start (1.69 V on the Cf-to-vf switch with the op-amp railed) | REST holds both op-amps in unity gain while the sequencer waits, so no output rails; stress bench of the project's own | stress_vgs, stress_vgd, stress_vds rows at every corner and both ramps (1.52 V worst at ff_hot before the over-range levels; with them 1.71 V at tt and 1.96 V at ff_hot, the Cf-to-vf switch, open in signoff/pending, DR27); crossings |
 | DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row on the extracted half (0.073 % tt, 0.163 % ss_cold, 0.074 % ff_hot, CI run of ce50c5b) |
 | DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
 | DR15 | staircase INL quantised to whole codes | DNL and INL from code transitions in the datasheet (doc/datasheet.md, Linearity): transistor runs at 0.5 LSB steps across the two major transitions, and the model's ramp over every transition with each corner's parameters | edges bench, `signoff sim` runs at the three corners (code 96 and 160 widths 0.5 to 1.5 LSB, read to +-0.5 LSB; no row, not run by `signoff run`); model bench at every corner prints the ramp's dnl_max_lsb, inl_max_lsb and missing_codes (at most 0.126 and 0.156 LSB, none missing) |
@@ -28,78 +28,64 @@ and of the issue before this one were on the schematic, and say so.
 | DR18 | output stage under-biased after FAST rises and after power-up | the nulling device's replica on the filtered sink line, so the compensation follows the output stage while its gates settle | ready_switch row (wrong codes over fast, slow, fast: 0 at every corner) and ready_power row (first right code after the supply ramp) at every corner |
 | DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | signoff/half.toml's couplings rows on the extracted half: sum to vo and vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF (budget 0.02 fF) |
 | DR20 | benches probe hierarchy that the flat extraction renames | signoff maps a schematic net name (xa.xmdac.ext_t) to the extraction's (xa.xmdac_ext_t); the bias bench reads the half through sources only (each half's supply, and a run with the outputs forced that splits sink from tail); tools/probes.py fails a run whose deck names a net that its cells lack | every bench of signoff/adc.toml on the extracted half; tests/test_probes.py (schematic and flat names, a missing net, a missing instance) |
-| DR21 | the Cf-to-vf bootstraps never turn on at ss with bcs passives (extracted half): staircase 30 of 32 steps off | the bottom plate held low at turn-on until the gate is up: both slow inverters of each bootstrap at L = 1 um (schematic and layout) | row boost_overdrive (least gate-over-input voltage of the six bootstrapped gates while on, tools/boost.py after the residue bench) at every corner; `signoff sim` at ss_bcs_cold: residue 0.079 %, overdrive 0.753 V, loop 72.7 to 75.2 deg in both ranges, convert in doc/failures.md; doc/crossings.md not rerun |
+| DR21 | the Cf-to-vf bootstraps never turn on at ss with bcs passives (extracted half): staircase 30 of 32 steps off | the bottom plate held low at turn-on until the gate is up: both slow inverters of each bootstrap at L = 1 um (schematic and layout) | row boost_overdrive (least gate-over-input voltage of the six bootstrapped gates while on, tools/boost.py after the residue bench) at every corner; `signoff sim` at ss_bcs_cold: residue 0.079 %, overdrive 0.753 V, loop 72.7 to 75.2 deg in both ranges, convert in doc/failures.md; `make crossings` on the extracted half (doc/crossings.md): 32 of 32 steps in both ranges at all three crossings |
 | DR22 | no operating point of the loop bench at ss_cold | the loop bench is a command bench (tools/loop.py) of four ngspice runs: each state (amplify, unity gain) settled by a transient from uic, then solved by Newton's method from those values as .nodeset with rshunt 1e12; B's summing node gets a DC path in the unity-gain state; keepers of 10 Mohm hold the boost at 85 C | opamp_pm, loop_vo_error at every corner and range (`signoff sim` runs: 74.4 to 82.8 deg, vo within 0.05 mV); fault loop_current_reversed fails loop_vo_error at each corner and range |
 | DR23 | the first code after the 10 us reset 1 LSB low (extracted half, fast range) | the lengthened bootstrap hold of DR21 keeps the bootstraps on through the reset; REST falls on the edge that starts the first phase 1 (rtl/sequencer.sv), so half A's comparators never fire on its open input and its op-amp never rails before the first conversion | convert rows at every corner and range (the first code is judged with the others); tests/sequencer_tb.sv (REST falls on the edge of the first phase 1) and seq_bench (REST falls once a reset) |
-| DR24 | the model counts settling twice | gain, dac and offset fitted to the settled residues, settle applied once | tests/test_modelparams.py OnePole (model/half.sv in Icarus within 1e-4 of the step); model and agree rows |
+| DR24 | the model counts settling twice | gain, dac and offset fitted to the settled residues, settle applied once | tests/test_modelparams.py OnePole (model/half.sv in Icarus within 1e-4 of the step); model, model_agree and model_agree_lsb rows (convert bench) |
 | DR25 | comparator bench on an ideal 10 uA; zero areas from the finger merge; no input beyond the range | comparator bench biased from biasgen; tools/merge_fingers.py splits a one-net device's diffusion and never writes a zero area; the stress bench converts 0.1 V and 1.0 V | comparator rows; tests/test_merge_fingers.py; stress rows (stress_vgs open at tt with 1.0 V, signoff/pending) |
-| DR26 | the sign-off run took 69.8 min | loop bench without time-outs; trtol 7 tried and withdrawn (both convert ranges stopped at ss_cold) | run-time table below; `.ci/run` still over 30 min |
+| DR26 | the sign-off run took 69.8 min | loop bench without time-outs; the agree bench's second staircase removed (convert is a command bench); trtol 7 tried and withdrawn, its NaN stops traced to the PSP model (DR30) | run-time table below: `.ci/run` 57.9 min and 449.8 core-min of ngspice; the 30-minute aim is not met (signoff/pending, ci_30_minutes) |
 
-## Run time (DR10)
+## Run time (DR10, DR26)
 
-Wall minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone CI run of this
-change on 8 cores, every bench in parallel. The budget is 200 core-minutes for a whole sign-off run.
+Minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone run of a34274a
+(`.ci/run`, empty HOME, 8 cores, nothing else on the machine). The specification's CI aims at
+30 minutes; the project's budget is 200 core-minutes for a whole sign-off run.
 
-| run | budget | first landing | extracted half, CI run of ce50c5b |
+| run | budget | CI run of 3432532 (issue 15's count) | CI run of a34274a |
 |---|---|---|---|
-| convert, fast range | 10 min | 18 to 24 min (two warm-up conversions) | 19.0 to 22.5 min (10 us reset, first code judged, step limit tc/30) |
-| convert, slow range | 10 min | 24 to 26 min, stopped at ss_cold | 19.7 to 23.5 min, all 32 steps at every corner |
-| residue, one sample | 2 min | 6.6 to 7.5 min (36 levels) | 1.9 to 2.8 min (10 levels) |
-| loop | 1 min | 0.6 to 0.9 min, time-out at ss_cold | 0.8 to 2.7 min; ss_cold, slow range, stopped by signoff after 4 min with no operating point |
-| stress | | | 5.5 to 11.5 min |
-| ready | | | 6.6 to 8.0 min |
-| model (parameter runs on the extracted half, the model's sine and ramp) | 5 min | | 5.1 to 5.7 min wall, two ngspice runs at once (5.0 to 5.6 min each) |
-| agree (transistor staircase beside the parameter runs, then the model's staircase) | 12 min | | 23.8 to 26.8 min wall: its staircase is the convert deck's |
-| model fault (mdac_cf_unit_on_cs, the model bench at three corners) | | | 2.5 to 2.9 min each |
-| seq_flow (ORFS on the sequencer) | | | 2.3 min |
-| edges (14 conversions, fast range; no row, so `signoff run` leaves it out) | | | 9.2 min at tt with tc/25 on a quiet machine; 14.4 to 15.6 min with tc/30 at the three corners beside another sign-off run (`signoff sim` runs) |
-| whole sign-off run | 200 core-min | 240 core-min, 42 min of wall time | 441 core-min of ngspice in signoff/adc.toml and 4 in signoff/half.toml; `.ci/run` took 60 min of wall time on 8 cores |
+| convert, fast range (staircase; its two parameter runs one after the other beside it) | 10 min | staircase about 30 min, and the agree bench's second staircase beside its parameter runs | staircase 26.8 to 30.5 min, parameter runs 4.2 to 5.2 min each |
+| convert, slow range | 10 min | about 30 min | 26.8 to 31.3 min |
+| agree | 12 min | 95 core-min (three staircases and six parameter runs) | removed: its figures come from the convert bench |
+| stress (1 us / 100 us ramp) | | 13.5 to 14.2 min a corner | 8.3 to 9.8 / 13.7 to 15.3 min |
+| ready | | | 7.2 to 8.3 min |
+| residue, one sample (10 levels) | 2 min | | 2.0 to 3.8 min |
+| model (parameter runs, the model's sine and ramp) | 5 min | | 3.8 to 4.3 min wall a corner |
+| loop (four runs a corner and range) | 1 min | | 1.0 to 1.6 min wall |
+| faults (four: clkgen, loop, model, logic) | | | 369 s of signoff's wall time |
+| whole sign-off run, adc.toml | 200 core-min | 602 core-min; `.ci/run` 77 min | 449.8 core-min of ngspice; `.ci/run` 57.9 min of wall time |
 
-The clean-clone run of 08f594e (`.ci/run`, empty HOME, 8 cores, beside three or four `signoff sim`
-runs of this change's work) took 80 min of wall time and 633 core-minutes of ngspice in
-signoff/adc.toml: convert 30.2 to 36.4 min a run, agree up to 32.3 min, loop (four runs) up to
-2.3 min with no time-out, comparator 2.1 to 2.6 min. The lever found in the counts, ngspice's
-trtol of 1 with XSPICE devices (xtrtol 7: half the time points, same codes at tt), stopped both
-convert ranges at ss_cold and is withdrawn (doc/failures.md); the 30-minute aim is not met.
+Attempts at the 30 minutes (doc/failures.md holds each):
 
-Same codes from the faster decks, tt, fast range (convert bench, the 32-step staircase):
+1. trtol 20 and 50, itl4 50: no count moved, since ngspice forces trtol to 1 in any deck with
+   XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"; `.option trtol` does not reach it).
+2. `set xtrtol=7` (the plain deck's trtol): half the time points and the same codes at tt (41,467
+   against 78,840 accepted points, 18.0 against 30.0 min), but both convert ranges stopped at
+   ss_cold; withdrawn.
+3. The cause of those stops (DR30): the PSP model's Newton iterates turn NaN, first at a bootstrap
+   turning off, then at the clock generator's ck1 edge. A pull-up on each bootstrap's control node
+   (drawn, DRC and LVS clean) removes the first trigger and takes 32 % of the CPU at tt with xtrtol 7,
+   but the second still stops ss_cold fast, and the pull-up costs 15 mV of boost_overdrive at
+   ss_bcs_cold (0.736 V, 0.75 V asked); not landed.
+4. The second staircase removed (DR30 of issue 15, landed): convert is a command bench that runs the
+   staircase beside the two parameter runs and then the model's staircase; 602 to 449.8 core-min.
 
-| deck | codes | INL |
-|---|---|---|
-| two warm-up conversions, 2 ns step limit (first landing) | 8k + 4 for k = 0 to 31 | 0 LSB |
-| 10 us reset, step limit tc/25, first code judged | 8k + 4 for k = 0 to 31 | 0 LSB |
-| 10 us reset, step limit tc/30, first code judged, extracted half (CI run) | 3, then 8k + 4 for k = 1 to 31 | 0.97 LSB |
+What remains: the six staircases are 170 of the 450 core-minutes and set the wall time (up to 31.3
+min each, all started at once). Of a phase's time points at trtol 1, 210 of 296 lie in the 6 ns after
+the rising clock edge at 8 to 20 ps steps set by the truncation error through the clock generator's
+edges and the latches (four-conversion deck at tt, `rusage all`: 14,201 accepted and 3,878 rejected
+points, 90 % of the time in the models of about 600 devices). The lever left is trtol (attempt 2),
+blocked by DR30 (signoff/pending); so `.ci/run` stays at about twice the 30-minute aim.
 
-The staircase run is not faster. Counts from ngspice's statistics on a four-conversion deck at tt:
-14,201 accepted and 3,878 rejected time points, 60,756 iterations, 90% of the time in loading the
-models of about 600 devices. trtol 20 and 50 and itl4 50 left every count unchanged, and the step
-limit (2 ns against tc/25 and tc/10) moved the residue bench's points by 3%: the steps are set by
-the breakpoints and rejections around each clock edge (72% of all points lie in the first 6 ns
-after a rising edge), not by the truncation error or the limit. The 10 us reset costs 5% of the
-points. Fewer residue levels (10, still crossing both thresholds from both sides) took the residue
-sample from 6.6 to about 2 min. With the extracted half the first step reads code 3, the
-converter's own offset (about half an LSB) against a level 0.25 LSB from a code edge; the model
-reads 4 there, the one step of the agree bench that differs at tt. The staircase's 12 minutes stay open; the levers left are the
-circuit's own edges (the sequencer's bridges and the kit buffers) and fewer devices switching at
-each edge.
+Same codes from the decks as they changed (convert bench, the 32-step staircase, extracted half):
 
-ngspice forces trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A'
-devices"; `.option trtol` does not reach it, which is why trtol 20 and 50 moved nothing above);
-`set xtrtol=7` keeps the default of a plain deck. Counts (tt, fast range, extracted half, one thread,
-commit 5169bcc's decks, beside other runs on the machine):
-
-| deck | accepted / rejected points | time | codes; INL; p_uw |
+| deck | where | codes | INL |
 |---|---|---|---|
-| three conversions cut from convert.sp, 20-clock reset, trtol 1 (`rusage all`) | 9338 / 2900 (296 a phase) | 221 s | 3 12 20; ; 246.28 uW |
-| the same, xtrtol 7 | 5190 / 1122 (148 a phase) | 139 s | 3 12 20; ; 246.17 uW |
-| convert, 32 steps (`signoff sim`), trtol 1 | 78,840 accepted | 30.0 min | 3, then 8k + 4; 0.9677 LSB; 246.96 uW |
-| convert, 32 steps (`signoff sim`), xtrtol 7 | 41,467 accepted | 18.0 min | every step's code the same; 0.9677 LSB; 246.87 uW |
-
-Of a phase's points at trtol 1, 210 of 296 lie in the 6 ns after the rising clock edge, at 8 to 20 ps
-steps set by the truncation error through the clock generator's edges and the latches; the step
-limit sets those of the quiet rest of the phase, and the clock source's and bridges' breakpoints
-about 30. The stress deck stopped with xtrtol 7 (doc/failures.md), so only the convert deck (and
-the agree bench through it) takes it; ss_cold is not yet run with it.
+| 10 us reset, step limit tc/30, first code judged (CI run of 3432532) | tt and ss_cold, fast | 3, then 8k + 4 for k = 1 to 31 | 0.97 LSB |
+| REST released on the phase-1 edge (DR23), tc/30 | tt, fast | 8k + 4 for k = 0 to 31 | 0 LSB |
+| the same | ss_cold, fast | stopped at 42.45 us (DR30) | |
+| the same, tc/32 and tc/36 | ss_cold, fast | 8k + 4 for k = 0 to 31 | 0 LSB |
+| the command bench, tc/30 | tt, both ranges | codes.txt byte for byte the deck bench's; model codes the same on every step | 0 LSB |
+| a34274a, tc/32 (CI run) | every corner, both ranges | 8k + 4 for k = 0 to 31 | 0 LSB |
 
 ## Residue budget (DR7)
 
