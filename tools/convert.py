@@ -285,13 +285,12 @@ def environment():
 def run(folder, vdd, fast, vrefp, vrefn):
     """The staircase (and in the fast range the parameter runs beside it and the model's staircase);
     returns the lines and figures to print."""
-    where = folder
     process = log = None
     try:
-        process, log, names = start_convert(where)
+        process, log, names = start_convert(folder)
         params = modelparams.run(folder, at_once=1) if fast else {}
-        table = modelparams.finish(where, process, log, TABLE)
-        with open(os.path.join(where, "run.log")) as handle:
+        table = modelparams.finish(folder, process, log, TABLE)
+        with open(os.path.join(folder, "run.log")) as handle:
             text = handle.read()
         lines, figures, codes = report(table, text, names, vdd, fast)
         if fast:

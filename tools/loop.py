@@ -48,6 +48,7 @@ SETTLE_US = {"fast": 10, "slow": 20}
 COUNTS = {"vo_v": 3, "vo_err_mv": 3, "boost_v": 3, "pm_deg": 3}
 UP_TO = {"ugf_mhz": 3, "gain_db": 3}
 AZ_COUNTS = {"pm_az_deg": 1}
+FIGURES = {**COUNTS, **UP_TO, **AZ_COUNTS}
 PARTS = ("amplify", "unity gain")
 PART = re.compile(r"^\*\s*PART\s+(\S.*?)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -304,14 +305,13 @@ def figures(log, counts=None, up_to=None):
     up_to = UP_TO if up_to is None else up_to
     found = {}
     for line in log.splitlines():
-        match = FIGURE.match(line.strip())
+        stripped = line.strip()
+        named = NAMED.match(stripped)
+        if not named or named.group(1) not in FIGURES:
+            continue
+        match = FIGURE.match(stripped)
         if not match:
-            named = NAMED.match(line.strip())
-            if named and named.group(1) in {**COUNTS, **UP_TO, **AZ_COUNTS}:
-                raise LoopError(f"a run printed a garbled {named.group(1)} line: {line.strip()[:80]}")
-            continue
-        if match.group(1) not in {**COUNTS, **UP_TO, **AZ_COUNTS}:
-            continue
+            raise LoopError(f"a run printed a garbled {named.group(1)} line: {stripped[:80]}")
         if match.group(1) not in {**counts, **up_to}:
             raise LoopError(f"a run printed {match.group(1)}, a figure of another run")
         name, word = match.groups()
