@@ -33,3 +33,9 @@ where it held. The table gives the failing case, its severity, the fix, and the 
        and must be steady from there through the end of phase 1. The staircase steps on that edge,
        and the residue bench drives a full-scale VIN step on it in every cycle.
      - residue bench (residue_error row), convert bench, sequencer bench
+   * - R3
+     - Staircase levels at code centres sit on lower code edges under the half-LSB offset;
+       code-based INL reads 0 or near 1 LSB without nonlinearity.
+     - minor
+     - Documents say so; DNL and INL also from transitions.
+     - edges bench, model bench

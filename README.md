@@ -19,9 +19,9 @@ bench of signoff/adc.toml, with each drawn device's fingers merged back into one
 A real-number SystemVerilog model of the converter (model/) runs the sequencer's own RTL between
 two model halves whose gain, offset, thresholds and settling are measured on the extracted half at
 each corner in the same sign-off run; it gives the SNDR and the transition linearity, and its
-staircase codes differ from the transistors' on one step of 32, by 1 LSB, at tt and ss_cold, and on
-none at ff_hot. The sequencer closes timing through the kit's stock
-OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+staircase codes match the transistors' on all 32 steps (0 steps differ, largest difference 0 LSB)
+at tt, ss_cold and ff_hot in the CI run of a34274a (Results). The sequencer closes timing through
+the kit's stock OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -53,8 +53,8 @@ the specification and of the project's own, with its bench, is in the datasheet,
 
 | figure | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
-| staircase, fast range: steps off the fit, missing, reversed; largest distance from the endpoint fit | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
-| staircase, slow range: the same | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
+| staircase, fast range: steps off the fit, missing, reversed; largest distance from the endpoint fit (levels on code edges, so 0 or up to 1 LSB by where the offset falls: 0.97 LSB at tt in the CI run of 3432532, where the first step read 3) | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
+| staircase, slow range: the same (levels on code edges, so 0 or up to 1 LSB by where the offset falls) | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | extracted, convert |
 | power, fast range | <= 3500 uW at tt | 248.4 uW | 165.7 uW | 398.5 uW | extracted, convert |
 | power, slow range (stretch) | <= 600 uW at tt | 68.0 uW | 45.4 uW | 110.2 uW | extracted, convert |
 | residue error after one amplification, worst of 10 mismatch samples | <= 0.3 % FS | 0.125 % (sample 8) | | | extracted, residue |
@@ -76,9 +76,12 @@ The op-amp's loop margin is measured at every corner and range by the loop bench
 runs (tools/loop.py): each state is settled by a transient and then solved by Newton's method from
 those node voltages. Over-range inputs (0.1 V and 1.0 V) drive the Cf-to-vf switch's gate-source
 voltage to 1.70 V at tt and 1.96 V at ff_hot, over the 1.65 V row; that row stands open in
-signoff/pending. The staircase INL comes in whole codes (the converter's own
-offset of about half an LSB puts some levels on code edges); the datasheet gives DNL and INL from
-code transitions too: the model's ramp over every code at each corner (largest DNL 0.13 LSB,
+signoff/pending. The staircase INL comes in whole codes, and its levels, the centres of codes
+8k + 4, sit on or near the lower edges of their codes: the converter's own offset of about half an
+LSB puts the transitions up to 0.5 LSB above their ideal levels (edges bench, codes 96 and 160).
+So a fraction of an LSB of offset decides whether a step reads 8k + 4 or 8k + 3, and the
+staircase's 0 LSB is not a full LSB of margin. The datasheet gives DNL and INL from code
+transitions too: the model's ramp over every code at each corner (largest DNL 0.13 LSB,
 INL 0.16 LSB, no missing code) and transistor runs at 0.5 LSB steps across codes 96 and 160 (edges
 bench, `signoff sim` runs).
 

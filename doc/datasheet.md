@@ -109,9 +109,9 @@ Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case passi
 
 | row | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
-| staircase, fast range: steps off the endpoint fit by more than 1 LSB, missing, reversed | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | ext., convert |
-| staircase, fast range: largest code distance from the endpoint fit | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | ext., convert |
-| staircase, slow range: steps off, missing, reversed; largest distance | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | ext., convert |
+| staircase, fast range: steps off the endpoint fit by more than 1 LSB, missing, reversed (levels on code edges: see Linearity) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | ext., convert |
+| staircase, fast range: largest code distance from the endpoint fit (levels on code edges, so 0 or up to 1 LSB by where the offset falls: 0.97 LSB at tt in the CI run of 3432532, where the first step read 3) | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | ext., convert |
+| staircase, slow range: steps off, missing, reversed; largest distance (levels on code edges, so 0 or up to 1 LSB by where the offset falls) | 0; <= 1 LSB | 0; 0 LSB | 0; 0 LSB | 0; 0 LSB | ext., convert |
 | power, fast range (VDD, VREFP, VREFN, VCM) | <= 3500 uW at tt | 248.4 uW | 165.7 uW | 398.5 uW | ext., convert |
 | power, slow range (stretch) | <= 600 uW at tt | 68.0 uW | 45.4 uW | 110.2 uW | ext., convert |
 | residue error after one amplification, worst of 10 mismatch samples, fast range | <= 0.3 % FS | 0.125 % (sample 8) | | | ext., residue |
@@ -153,12 +153,15 @@ signoff/pending.
 
 ## Linearity
 
-The staircase (32 levels at the centres of codes 8k + 4, convert bench) judges each code to the
-endpoint fit, so its INL comes in whole codes: where the converter's own offset puts the levels on
-code edges, codes toggle between 8k + 4 and 8k + 5 and the fit reads near 1 LSB with no sign of
-nonlinearity (0.97 LSB at tt in an earlier run, from the first code after reset alone, DR23; every
-step reads 8k + 4 at every corner and range in the CI run). DNL and INL are therefore
-also given from code transitions T(c), the input at which the code first reaches c going up:
+The staircase (32 levels at the centres of codes 8k + 4, VREFN + (8k + 4.25) LSB, convert bench)
+judges each code to the endpoint fit, so its INL comes in whole codes. The converter's own offset of
+about half an LSB puts the transitions up to 0.5 LSB above their ideal levels (the edges runs
+below), so the levels sit on or near the lower edges of their codes: a fraction of an LSB of offset
+decides each step's code, codes toggle between 8k + 3 and 8k + 4, and the fit reads 0 or up to
+1 LSB with no nonlinearity behind it (0.97 LSB at tt in the CI run of 3432532, where the first step
+read 3). Every step reads 8k + 4 at every corner and range in the CI run, where that run's offset
+fell; its 0 LSB is therefore not a full LSB of margin. DNL and INL are also given from code
+transitions T(c), the input at which the code first reaches c going up:
 
 - The model's ramp (model bench, `tools/model.py ramp` with the parameters that the same run
   measures on the extracted half at its corner): every transition T(1) to T(255) at 1/64 LSB steps.
@@ -253,8 +256,5 @@ cells in a 20726 um2 die (seq_flow).
   it leaves out the op-amp's noise and the later stages, and is not a run.
 - Mismatch of the whole converter: the staircase and the model run without mismatch; mismatch is
   covered block by block (residue error over 10 samples, bias currents over 20, comparator offsets).
-- The op-amp's loop phase margin at ss_cold: the loop bench finds no DC operating point of the
-  half in its amplify state there (signoff/pending), so it gives no loop figure at ss_cold; every
-  transient bench runs there.
 - Dynamic performance on transistors: SNDR is from the model only; a transistor sine record is too
   long for a sign-off run.

@@ -12,7 +12,7 @@ and of the issue before this one were on the schematic, and say so.
 | DR1 | SELIN and PH on the same clock edge let B's residue leak into A's sample | SELIN changes on the falling clock edge while A amplifies (high from mid phase 8 to mid phase 2) | tests/sequencer_tb.sv checks every SELIN change against PH (`make test`); convert at tt, whose B residue differs widely from VIN on most steps (32 of 32 steps on their code) |
 | DR2 | op-amp railed while its half sampled; each amplification started from a rail | op-amp in unity gain while sampling (sum joined to vf), offset stored, amplification starts from VX | loop prints pm_az_deg (unity-gain phase margin); residue prints gain and offset_mv |
 | DR3 | transmission gates near mid-rail too slow at ss_cold | no DAC switch passes a mid-rail level (D = 0 puts two Cs units on each reference); summing node at VX; signal switches are bootstrapped NMOS, sized from the switch bench | switch bench (ron_kohm, ron_smp_kohm, ron_fb_kohm at 11 levels from 0.35 to 0.85 V, tsettle_ns, every corner: at most 0.42 kohm and 8.0 ns at ss_cold); convert at ss_cold in both ranges (0 bad steps, extracted); residue_corners at ss_cold (0.163 % of full scale, extracted) |
-| DR4 | NMOS input pair at 0.6 V leaves no tail headroom at ss_cold | op-amp inputs at VX = 0.7875 V from the ladder | loop at ss_cold (opamp_pm row; no DC operating point in the amplify state there, open in signoff/pending); the op-amps' outputs in the sampling state at every corner and range (bias_opamp_a and _b rows, 0.7879 to 0.7888 V) and every transient bench at ss_cold |
+| DR4 | NMOS input pair at 0.6 V leaves no tail headroom at ss_cold | op-amp inputs at VX = 0.7875 V from the ladder | loop at ss_cold (opamp_pm row, both ranges: 76.4 / 77.0 deg in the CI run of a34274a, DR22); the op-amps' outputs in the sampling state at every corner and range (bias_opamp_a and _b rows, 0.7879 to 0.7888 V) and every transient bench at ss_cold |
 | DR5 | the .ac loop bench had no DC path at the summing node | 1 Gohm from vfa to suma and a current that sets voa at 0.35, 0.6 and 0.85 V; pm_deg is the worst | loop prints vo_v and vo_err_mv at the three levels; the row loop_vo_error holds vo_err_mv to 20 mV |
 | DR6 | bias currents read with the op-amps open loop | currents taken from a transient with the op-amps in unity gain (their sampling state) | bias bench: each current's err_pct and range_ratio, and each op-amp's output voltage |
 | DR7 | a 40 kohm ladder droops 0.6 mV through the 50 ohm reference sources | ladder of 8 x 20 kohm rppd; residue takes VCM and VR at the macro's pins | residue bench (VCM, VREFP, VREFN read at the pins in the same run); budget table below |
@@ -24,7 +24,7 @@ and of the issue before this one were on the schematic, and say so.
 | DR13 | residue error measured at tt only | residue bench at every corner without mismatch | residue_corners row on the extracted half (0.073 % tt, 0.163 % ss_cold, 0.074 % ff_hot, CI run of ce50c5b) |
 | DR14, DR17 | the first code after start was wrong and skipped | REST: the railed op-amp of the waiting half was the cause, not empty bootstrap capacitors (doc/failures.md) | convert holds reset 10 us and judges the first code with the others (32 of 32 at tt, fast range, and at ss_cold, slow range) |
 | DR15 | staircase INL quantised to whole codes | DNL and INL from code transitions in the datasheet (doc/datasheet.md, Linearity): transistor runs at 0.5 LSB steps across the two major transitions, and the model's ramp over every transition with each corner's parameters | edges bench, `signoff sim` runs at the three corners (code 96 and 160 widths 0.5 to 1.5 LSB, read to +-0.5 LSB; no row, not run by `signoff run`); model bench at every corner prints the ramp's dnl_max_lsb, inl_max_lsb and missing_codes (at most 0.126 and 0.156 LSB, none missing) |
-| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit, tc/30 since the extracted half stopped the fast range at ss_cold with tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold in both ranges, 32 of 32 steps (extracted); opamp_pm and loop_vo_error still open at ss_cold (signoff/pending, doc/failures.md) |
+| DR16 | no operating point at ss_cold in the loop bench; slow staircase stopped at ss_cold | convert: settled reset start and a step limit, tc/30 since the extracted half stopped the fast range at ss_cold with tc/25; loop: four attempts recorded, the transient operating point (optran) not robust in the sign-off run | convert at ss_cold in both ranges, 32 of 32 steps (extracted); opamp_pm and loop_vo_error at ss_cold since DR22 (loop bench) |
 | DR18 | output stage under-biased after FAST rises and after power-up | the nulling device's replica on the filtered sink line, so the compensation follows the output stage while its gates settle | ready_switch row (wrong codes over fast, slow, fast: 0 at every corner) and ready_power row (first right code after the supply ramp) at every corner |
 | DR19 | capacitance from sum to vf and from D lines to sum | sum short and alone in the MDAC and the half; the summing switches drawn by hand with staggered contacts | signoff/half.toml's couplings rows on the extracted half: sum to vo and vf 0.145 fF (budget 0.3 fF), D lines to sum 0.000 fF (budget 0.02 fF) |
 | DR20 | benches probe hierarchy that the flat extraction renames | signoff maps a schematic net name (xa.xmdac.ext_t) to the extraction's (xa.xmdac_ext_t); the bias bench reads the half through sources only (each half's supply, and a run with the outputs forced that splits sink from tail); tools/probes.py fails a run whose deck names a net that its cells lack | every bench of signoff/adc.toml on the extracted half; tests/test_probes.py (schematic and flat names, a missing net, a missing instance) |
