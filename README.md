@@ -76,13 +76,10 @@ The op-amp's loop margin is measured at every corner and range by the loop bench
 runs (tools/loop.py): each state is settled by a transient and then solved by Newton's method from
 those node voltages. Over-range inputs (0.1 V and 1.0 V) drive the Cf-to-vf switch's gate-source
 voltage to 1.70 V at tt and 1.96 V at ff_hot, over the 1.65 V row; that row stands open in
-signoff/pending. The staircase INL comes in whole codes, and its levels, the centres of codes
-8k + 4, sit on or near the lower edges of their codes: the converter's own offset of about half an
-LSB puts the transitions up to 0.5 LSB above their ideal levels (edges bench, codes 96 and 160).
-So a fraction of an LSB of offset decides whether a step reads 8k + 4 or 8k + 3, and the
-staircase's 0 LSB is not a full LSB of margin. The datasheet gives DNL and INL from code
-transitions too: the model's ramp over every code at each corner (largest DNL 0.13 LSB,
-INL 0.16 LSB, no missing code) and transistor runs at 0.5 LSB steps across codes 96 and 160 (edges
+signoff/pending. The staircase INL comes in whole codes, and its levels sit on or near the lower
+edges of their codes (datasheet, Linearity), so its 0 LSB is not a full LSB of margin. The datasheet
+gives DNL and INL from code transitions too: the model's ramp over every code at each corner
+(largest DNL 0.13 LSB, INL 0.16 LSB, no missing code) and transistor runs at 0.5 LSB steps across codes 96 and 160 (edges
 bench, `signoff sim` runs).
 
 The MDAC's signal switches (input mux, bottom-plate sampling, Cf to vf) are bootstrapped NMOS, and
@@ -113,9 +110,10 @@ The project needs ngspice 45 (with XSPICE and its vlnggen script), xschem, Magic
 specification's rows at the typical, slow-cold and fast-hot corners, and `signoff run
 signoff/half.toml` checks the drawn half (DRC, LVS, extraction and its own rows); its last line is the verdict,
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`. `make convert-tt` takes about 25 minutes on one core (the staircase
+is listed in `signoff/pending`. `make convert-tt` takes 25 to 33 minutes on one core (the staircase
 and, beside it, the model's parameter runs); `make check` took 57.9 minutes on 8 cores in the
-clean-clone run of a34274a (doc/review.md, Run time), against the specification's aim of 30.
+clean-clone run of a34274a and 66.3 minutes, with the same benches, in that of cd311c6
+(doc/review.md, Run time), against the specification's aim of 30.
 
 ## Ports
 

@@ -37,22 +37,23 @@ and of the issue before this one were on the schematic, and say so.
 
 ## Run time (DR10, DR26)
 
-Minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone run of a34274a
-(`.ci/run`, empty HOME, 8 cores, nothing else on the machine). The specification's CI aims at
-30 minutes; the project's budget is 200 core-minutes for a whole sign-off run.
+Minutes of one ngspice thread each, from tools/runtimes.py in the clean-clone runs of a34274a and
+of cd311c6 (`.ci/run`, empty HOME, 8 cores, nothing else on the machine). cd311c6 changed documents
+only, yet its staircases took 17 to 21 % longer each than a34274a's with the same decks; the model
+bench's wall time did not grow. The specification's CI aims at 30 minutes; the project's budget is 200 core-minutes for a whole sign-off run.
 
-| run | budget | CI run of 3432532 (issue 15's count) | CI run of a34274a |
-|---|---|---|---|
-| convert, fast range (staircase; its two parameter runs one after the other beside it) | 10 min | staircase about 30 min, and the agree bench's second staircase beside its parameter runs | staircase 26.8 to 30.5 min, parameter runs 4.2 to 5.2 min each |
-| convert, slow range | 10 min | about 30 min | 26.8 to 31.3 min |
-| agree | 12 min | 95 core-min (three staircases and six parameter runs) | removed: its figures come from the convert bench |
-| stress (1 us / 100 us ramp) | | 13.5 to 14.2 min a corner | 8.3 to 9.8 / 13.7 to 15.3 min |
-| ready | | | 7.2 to 8.3 min |
-| residue, one sample (10 levels) | 2 min | | 2.0 to 3.8 min |
-| model (parameter runs, the model's sine and ramp) | 5 min | | 3.8 to 4.3 min wall a corner |
-| loop (four runs a corner and range) | 1 min | | 1.0 to 1.6 min wall |
-| faults (four: clkgen, loop, model, logic) | | | 369 s of signoff's wall time |
-| whole sign-off run, adc.toml | 200 core-min | 602 core-min; `.ci/run` 77 min | 449.8 core-min of ngspice; `.ci/run` 57.9 min of wall time |
+| run | budget | CI run of 3432532 (issue 15's count) | CI run of a34274a | CI run of cd311c6 |
+|---|---|---|---|---|
+| convert, fast range (staircase; its two parameter runs one after the other beside it) | 10 min | staircase about 30 min, and the agree bench's second staircase beside its parameter runs | staircase 26.8 to 30.5 min, parameter runs 4.2 to 5.2 min each | staircase 32.4 to 36.0 min, parameter runs 4.5 to 5.2 min each |
+| convert, slow range | 10 min | about 30 min | 26.8 to 31.3 min | 32.4 to 36.6 min |
+| agree | 12 min | 95 core-min (three staircases and six parameter runs) | removed: its figures come from the convert bench | removed |
+| stress (1 us / 100 us ramp) | | 13.5 to 14.2 min a corner | 8.3 to 9.8 / 13.7 to 15.3 min | 9.3 to 10.6 / 15.0 to 16.7 min |
+| ready | | | 7.2 to 8.3 min | 7.6 to 9.2 min |
+| residue, one sample (10 levels) | 2 min | | 2.0 to 3.8 min | 2.3 to 4.4 min |
+| model (parameter runs, the model's sine and ramp) | 5 min | | 3.8 to 4.3 min wall a corner | 3.7 to 4.3 min wall a corner |
+| loop (four runs a corner and range) | 1 min | | 1.0 to 1.6 min wall | 1.4 to 2.4 min wall |
+| faults (four: clkgen, loop, model, logic) | | | 369 s of signoff's wall time | 391 s of signoff's wall time |
+| whole sign-off run, adc.toml | 200 core-min | 602 core-min; `.ci/run` 77 min | 449.8 core-min of ngspice; `.ci/run` 57.9 min of wall time | 511.4 core-min of ngspice; `.ci/run` 66.3 min of wall time |
 
 Attempts at the 30 minutes (doc/failures.md holds each):
 
@@ -70,7 +71,7 @@ Attempts at the 30 minutes (doc/failures.md holds each):
    staircase beside the two parameter runs and then the model's staircase; 602 to 449.8 core-min.
 
 What remains: the six staircases are 170 of the 450 core-minutes and set the wall time (up to 31.3
-min each, all started at once). Of a phase's time points at trtol 1, 210 of 296 lie in the 6 ns after
+min each, all started at once; 203 of 511 core-minutes and up to 36.6 min in the run of cd311c6). Of a phase's time points at trtol 1, 210 of 296 lie in the 6 ns after
 the rising clock edge at 8 to 20 ps steps set by the truncation error through the clock generator's
 edges and the latches (four-conversion deck at tt, `rusage all`: 14,201 accepted and 3,878 rejected
 points, 90 % of the time in the models of about 600 devices). The lever left is trtol (attempt 2),
